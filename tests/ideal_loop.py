@@ -1,0 +1,105 @@
+"""Waveforms of an ideal first-order incremental loop, written the way the conversion deck writes them."""
+
+import numpy as np
+
+from alstherm import reading
+
+PERIOD = 20e-6
+VDD = 1.8
+VCM = 0.8
+# phase edges after the rising clock edge, and after the falling one, in seconds
+STROBE_END, P2E_FALL, P2_FALL, P1E_RISE = 0.2e-6, 0.6e-6, 0.8e-6, 1.2e-6
+P1E_FALL, P2E_RISE, P2_RISE = 10.0e-6, 10.15e-6, 10.3e-6
+EDGE = 2e-9
+
+
+class Signal:
+    """A piecewise-constant signal with short linear edges."""
+
+    def __init__(self, start):
+        self.points = [(0.0, start)]
+
+    def step(self, moment, value):
+        last = self.points[-1][1]
+        if value != last:
+            self.points += [(moment, last), (moment + EDGE, value)]
+
+    def sample(self, times):
+        moments, values = zip(*self.points)
+        return np.interp(times, moments, values)
+
+
+def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=10e-9, dv_delay=20e-9,
+             late_sel=None, idd=5e-6, residue_error=0.0):
+    """Return (names, table). late_sel = (counted cycle, delay after the start of phi1) moves one sel change late."""
+    digital = ["clk", "run", "dv", "strobe", "p1e", "p2e", "p2dv", "p2be", *[f"sel{k}" for k in range(6)],
+               *[f"count{k}" for k in range(12)]]
+    signals = {name: Signal(0.0) for name in digital}
+    for name in ("p2e", "p2dv"):
+        signals[name] = Signal(VDD)
+    vint = Signal(vint_reset)
+    level = vint_reset
+    dv, count = True, 0
+    start_edge = lead
+    total = start_edge + cycles + 3
+    for index in range(total):
+        rise = index * PERIOD
+        fall = rise + PERIOD / 2
+        signals["clk"].step(rise, VDD)
+        signals["clk"].step(fall, 0.0)
+        running = start_edge <= index <= start_edge + cycles
+        counted = index - start_edge - 1
+        # the controller counts the transfer that has just ended
+        if 1 <= counted <= cycles and not dv:
+            count += 1
+        if index == start_edge:
+            signals["run"].step(rise + 5e-9, VDD)
+        if index == start_edge + cycles + 1:
+            signals["run"].step(rise + 5e-9, 0.0)
+            for k in range(12):
+                signals[f"count{k}"].step(rise + 5e-9, VDD * ((count >> k) & 1))
+        signals["strobe"].step(rise, VDD)
+        signals["strobe"].step(rise + STROBE_END, 0.0)
+        if not running:
+            continue
+        # decision from vint at this edge, latched into dv during phi1
+        decision = level > VCM
+        for name in ("p2e",):
+            signals[name].step(rise + P2E_FALL, 0.0)
+        transfer_name = "p2dv" if dv else "p2be"
+        signals[transfer_name].step(rise + P2_FALL, 0.0)
+        signals["p1e"].step(rise + P1E_RISE, VDD)
+        unit = (max(counted, 0) + max(counted, 0) // 6) % 6
+        delay = sel_delay if late_sel is None or late_sel[0] != counted else late_sel[1]
+        for k in range(6):
+            signals[f"sel{k}"].step(rise + P1E_RISE + delay, VDD * (k == unit))
+        dv = decision
+        signals["dv"].step(rise + P1E_RISE + dv_delay, VDD * dv)
+        signals["p1e"].step(fall, 0.0)
+        signals["p2e"].step(fall + P2E_RISE - PERIOD / 2, VDD)
+        signals["p2dv" if dv else "p2be"].step(fall + P2_RISE - PERIOD / 2, VDD)
+        if counted >= 0:
+            if dv:
+                level -= reading.ALPHA_CAP * (e5 - e1) / reading.CINT_OVER_CU
+            else:
+                level += e5 / reading.CINT_OVER_CU
+        else:
+            level = vint_reset
+        vint.step(fall + P2_RISE - PERIOD / 2, level)
+    vint.step((start_edge + cycles + 1) * PERIOD + 1e-6, level + residue_error)
+
+    times = np.union1d(np.linspace(0, total * PERIOD, 20 * total),
+                       [moment for signal in [*signals.values(), vint] for moment, _ in signal.points])
+    columns = {name: signal.sample(times) for name, signal in signals.items()}
+    columns |= {"vint": vint.sample(times), "e1": np.full_like(times, e1), "e5": np.full_like(times, e5),
+                "idd": np.full_like(times, -idd)}
+    names = ["time", *columns]
+    return names, np.column_stack([times, *columns.values()]), count
+
+
+def write(path, **options):
+    names, table, count = simulate(**options)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, table, fmt="%.9e")
+    return count
