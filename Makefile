@@ -1,0 +1,57 @@
+# alstherm_dem build, sign-off and studies
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/alstherm_dem.toml
+RTL := rtl/alstherm_ctrl.sv rtl/alstherm_ctrl_cosim.sv
+COSIM := build/rtl/alstherm_ctrl_cosim.vvp
+GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
+FIT := alstherm/data/fit_typical.json
+
+.PHONY: all rtl test pytest signoff conversion fit gmid rotation-study cpu clean
+
+all: rtl $(GMID)
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s alstherm_ctrl_cosim -o $@ $(RTL)
+
+$(GMID):
+	$(PYTHON) -m alstherm.gmid
+
+gmid:
+	$(PYTHON) -m alstherm.gmid
+
+# the README's test command: unit tests, then the whole sign-off
+test: rtl $(GMID)
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# main job: a 96-cycle conversion of the whole circuit at typical, 25 C
+conversion: rtl
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# A, B and alpha from the error bench at typical, committed with this target as their generator
+fit:
+	mkdir -p build/fit
+	cp benches/spiceinit build/fit/.spiceinit
+	cd build/fit && ngspice -b ../../benches/error.sp > error.log
+	$(PYTHON) -m alstherm.fit build/fit/error_nodes.txt
+
+rotation-study: rtl
+	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
+
+# CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
+cpu: rtl
+	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+clean:
+	rm -rf build spec
