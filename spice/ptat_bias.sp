@@ -1,0 +1,170 @@
+* ptat_bias: PTAT/R bias with cascoded pfet mirrors, start-up, vcm and nbias
+
+.include bias_ota.sp
+
+.subckt ptat_bias vdd vss ota_out vbp vbpc nbias vcm
+
+xota vdd vss tap1 tap5 ota_out nbias bias_ota
+
+* I_u leg
+xmu1s1 u1_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ three 3.3/20 in series, gm/ID 6.4, the same unit as unit_array
+xmu1s2 u1_b vbp u1_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu1s3 u1_c vbp u1_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu1c tap1 vbpc u1_c u1_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 17, body on source
+
+* 5*I_u leg, five units one by one
+xmu5as1 u5a_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5as2 u5a_b vbp u5a_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5as3 u5a_c vbp u5a_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5ac tap5 vbpc u5a_c u5a_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmu5bs1 u5b_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5bs2 u5b_b vbp u5b_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5bs3 u5b_c vbp u5b_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5bc tap5 vbpc u5b_c u5b_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmu5cs1 u5c_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5cs2 u5c_b vbp u5c_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5cs3 u5c_c vbp u5c_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5cc tap5 vbpc u5c_c u5c_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmu5ds1 u5d_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5ds2 u5d_b vbp u5d_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5ds3 u5d_c vbp u5d_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5dc tap5 vbpc u5d_c u5d_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmu5es1 u5e_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5es2 u5e_b vbp u5e_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5es3 u5e_c vbp u5e_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmu5ec tap5 vbpc u5e_c u5e_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nbias diode with the vcm resistor above it
+* vcm = VGS + 5.6*dVBE sits near 0.8 V at every corner and does not follow the supply.
+xmuns1 un_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmuns2 un_b vbp un_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmuns3 un_c vbp un_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmunc vcm vbpc un_c un_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrvcm vcm nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=195  $ 1.44 MOhm, 5.6 Rb
+xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 21, the modulator mirrors from it
+
+* cascode gate
+* A fifth of the unit's W/L at half its current puts vbpc about 0.1 V below vbp, which leaves
+* each unit source 0.4 V of VSD.
+xmpc1 pc_1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc2 pc_2 vbpc pc_1 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc3 pc_3 vbpc pc_2 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc4 pc_4 vbpc pc_3 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc5 pc_5 vbpc pc_4 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc6 pc_6 vbpc pc_5 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc7 pc_7 vbpc pc_6 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc8 pc_8 vbpc pc_7 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc9 pc_9 vbpc pc_8 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc10 pc_10 vbpc pc_9 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc11 pc_11 vbpc pc_10 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc12 pc_12 vbpc pc_11 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc13 pc_13 vbpc pc_12 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc14 pc_14 vbpc pc_13 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmpc15 vbpc vbpc pc_14 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmnc vbpc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the nbias diode, I_u/2
+
+* resistors, all 51.7 kOhm segments
+* Rb is five segments and R_L = Rb, so both taps sit 5*dVBE (0.19 to 0.24 V) above the emitters.
+xrl1_1 tap1 rl1_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_2 rl1_1 rl1_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_3 rl1_2 rl1_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_4 rl1_3 rl1_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_5 rl1_4 rl1_5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_6 rl1_5 rl1_6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_7 rl1_6 rl1_7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_8 rl1_7 rl1_8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_9 rl1_8 rl1_9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_10 rl1_9 rl1_10 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_11 rl1_10 rl1_11 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_12 rl1_11 rl1_12 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_13 rl1_12 rl1_13 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_14 rl1_13 rl1_14 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_15 rl1_14 rl1_15 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_16 rl1_15 rl1_16 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_17 rl1_16 rl1_17 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_18 rl1_17 rl1_18 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_19 rl1_18 rl1_19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_20 rl1_19 rl1_20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_21 rl1_20 rl1_21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_22 rl1_21 rl1_22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_23 rl1_22 rl1_23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_24 rl1_23 rl1_24 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl1_25 rl1_24 rbtop vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrb1 rbtop rb_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrb2 rb_1 rb_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrb3 rb_2 rb_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrb4 rb_3 rb_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrb5 rb_4 qe1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl5_1 tap5 rl5_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl5_2 rl5_1 rl5_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl5_3 rl5_2 rl5_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl5_4 rl5_3 rl5_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrl5_5 rl5_4 qe5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+xrbeta qb5 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=35  $ Rb/5 in the base of Q_b5 cancels beta
+
+* PTAT core
+xqb1 vss vss qe1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb5 vss qb5 qe5 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* start-up, off once vcm is up
+* The pull-up is a 0.42/192 pfet on vcm, so that it carries only a few nA once the bias runs
+* (its current then flows on through xmsd to vss).
+xmsu1 su_1 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu2 su_2 vcm su_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu3 su_3 vcm su_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu4 su_4 vcm su_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu5 su_5 vcm su_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu6 su_6 vcm su_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu7 su_7 vcm su_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu8 su_8 vcm su_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu9 su_9 vcm su_8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu10 su_10 vcm su_9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu11 su_11 vcm su_10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu12 su_12 vcm su_11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu13 su_13 vcm su_12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu14 su_14 vcm su_13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu15 su_15 vcm su_14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu16 su_16 vcm su_15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu17 su_17 vcm su_16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu18 su_18 vcm su_17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu19 su_19 vcm su_18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu20 su_20 vcm su_19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu21 su_21 vcm su_20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu22 su_22 vcm su_21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu23 su_23 vcm su_22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu24 start vcm su_23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsd1 start vcm sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42/24, releases near a quarter of I_u
+xmsd2 sd_1 vcm sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsd3 sd_2 vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-downs are weak on purpose. A hard kick overshoots and the loop then relaxes for hundreds of us.
+xms1a vbp start s1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1b s1_1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2a vbpc start s2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2b s2_1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+cwire_vbp vbp vss 5f
+cwire_vbpc vbpc vss 5f
+cwire_nbias nbias vss 5f
+
+* Initial guess of the started bias at tt, 25 C, 1.8 V, from a converged operating point. Without it
+* Newton starts far off, and res_xhigh_po's voltage coefficient can overflow during gmin stepping.
+.nodeset v(vbp)=0.46 v(vbpc)=0.31 v(nbias)=0.57 v(vcm)=0.82
+.nodeset v(pc_1)=1.7871 v(pc_2)=1.7736 v(pc_3)=1.7596 v(pc_4)=1.7450 v(pc_5)=1.7296 v(pc_6)=1.7133
+.nodeset v(pc_7)=1.6960 v(pc_8)=1.6775 v(pc_9)=1.6575 v(pc_10)=1.6355 v(pc_11)=1.6107 v(pc_12)=1.5821
+.nodeset v(pc_13)=1.5469 v(pc_14)=1.4982 v(qb5)=0.0030 v(qe1)=0.6339 v(qe5)=0.6790 v(rb_1)=0.6700
+.nodeset v(rb_2)=0.6610 v(rb_3)=0.6519 v(rb_4)=0.6429 v(rbtop)=0.6790 v(rl1_1)=0.8957 v(rl1_2)=0.8867
+.nodeset v(rl1_3)=0.8776 v(rl1_4)=0.8686 v(rl1_5)=0.8596 v(rl1_6)=0.8506 v(rl1_7)=0.8415 v(rl1_8)=0.8325
+.nodeset v(rl1_9)=0.8235 v(rl1_10)=0.8145 v(rl1_11)=0.8054 v(rl1_12)=0.7964 v(rl1_13)=0.7874 v(rl1_14)=0.7783
+.nodeset v(rl1_15)=0.7693 v(rl1_16)=0.7603 v(rl1_17)=0.7513 v(rl1_18)=0.7422 v(rl1_19)=0.7332 v(rl1_20)=0.7242
+.nodeset v(rl1_21)=0.7151 v(rl1_22)=0.7061 v(rl1_23)=0.6971 v(rl1_24)=0.6881 v(rl5_1)=0.8595 v(rl5_2)=0.8144
+.nodeset v(rl5_3)=0.7693 v(rl5_4)=0.7241 v(s1_1)=0.0057 v(s2_1)=0.0057 v(sd_1)=0.0006 v(sd_2)=0.0003
+.nodeset v(start)=0.0009 v(su_1)=1.7971 v(su_2)=1.7942 v(su_3)=1.7911 v(su_4)=1.7879 v(su_5)=1.7846
+.nodeset v(su_6)=1.7812 v(su_7)=1.7776 v(su_8)=1.7739 v(su_9)=1.7699 v(su_10)=1.7658 v(su_11)=1.7615
+.nodeset v(su_12)=1.7568 v(su_13)=1.7519 v(su_14)=1.7466 v(su_15)=1.7409 v(su_16)=1.7347 v(su_17)=1.7278
+.nodeset v(su_18)=1.7200 v(su_19)=1.7112 v(su_20)=1.7009 v(su_21)=1.6883 v(su_22)=1.6717 v(su_23)=1.6468
+.nodeset v(tap1)=0.9047 v(tap5)=0.9047 v(u1_a)=1.7499 v(u1_b)=1.6819 v(u1_c)=1.3159 v(u5a_a)=1.7499
+.nodeset v(u5a_b)=1.6819 v(u5a_c)=1.3159 v(u5b_a)=1.7499 v(u5b_b)=1.6819 v(u5b_c)=1.3159 v(u5c_a)=1.7499
+.nodeset v(u5c_b)=1.6819 v(u5c_c)=1.3159 v(u5d_a)=1.7499 v(u5d_b)=1.6819 v(u5d_c)=1.3159 v(u5e_a)=1.7499
+.nodeset v(u5e_b)=1.6819 v(u5e_c)=1.3159 v(un_a)=1.7499 v(un_b)=1.6819 v(un_c)=1.3157
+
+.ends ptat_bias
