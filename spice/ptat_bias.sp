@@ -63,43 +63,22 @@ xmpc14 pc_14 vbpc pc_13 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957
 xmpc15 vbpc vbpc pc_14 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmnc vbpc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the nbias diode, I_u/2
 
-* resistors, all 51.7 kOhm segments
-* Rb is five segments and R_L = Rb, so both taps sit 5*dVBE (0.19 to 0.24 V) above the emitters.
-xrl1_1 tap1 rl1_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_2 rl1_1 rl1_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_3 rl1_2 rl1_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_4 rl1_3 rl1_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_5 rl1_4 rl1_5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_6 rl1_5 rl1_6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_7 rl1_6 rl1_7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_8 rl1_7 rl1_8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_9 rl1_8 rl1_9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_10 rl1_9 rl1_10 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_11 rl1_10 rl1_11 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_12 rl1_11 rl1_12 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_13 rl1_12 rl1_13 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_14 rl1_13 rl1_14 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_15 rl1_14 rl1_15 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_16 rl1_15 rl1_16 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_17 rl1_16 rl1_17 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_18 rl1_17 rl1_18 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_19 rl1_18 rl1_19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_20 rl1_19 rl1_20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_21 rl1_20 rl1_21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_22 rl1_21 rl1_22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_23 rl1_22 rl1_23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_24 rl1_23 rl1_24 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl1_25 rl1_24 rbtop vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
+* tap lifts, R_L = Rb in res_high_po, so both taps sit 5*dVBE (0.19 to 0.24 V) above the emitters
+* res_high_po here, because res_xhigh_po's voltage-coefficient model admits solutions of megavolts
+* across a long chain, and operating points under mismatch landed on them.
+xrl1_1 tap1 rl1_1 vss sky130_fd_pr__res_high_po w=0.35 l=259  $ 258.7 kOhm, one R_L
+xrl1_2 rl1_1 rl1_2 vss sky130_fd_pr__res_high_po w=0.35 l=259
+xrl1_3 rl1_2 rl1_3 vss sky130_fd_pr__res_high_po w=0.35 l=259
+xrl1_4 rl1_3 rl1_4 vss sky130_fd_pr__res_high_po w=0.35 l=259
+xrl1_5 rl1_4 rbtop vss sky130_fd_pr__res_high_po w=0.35 l=259
+xrl5_1 tap5 qe5 vss sky130_fd_pr__res_high_po w=0.35 l=259
+
+* Rb, five equal 51.7 kOhm res_xhigh_po segments, and R_beta, one more
 xrb1 rbtop rb_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrb2 rb_1 rb_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrb3 rb_2 rb_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrb4 rb_3 rb_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrb5 rb_4 qe1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl5_1 tap5 rl5_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl5_2 rl5_1 rl5_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl5_3 rl5_2 rl5_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl5_4 rl5_3 rl5_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xrl5_5 rl5_4 qe5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrbeta qb5 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=35  $ Rb/5 in the base of Q_b5 cancels beta
 
 * PTAT core
@@ -152,12 +131,9 @@ cwire_nbias nbias vss 5f
 .nodeset v(pc_1)=1.7871 v(pc_2)=1.7736 v(pc_3)=1.7596 v(pc_4)=1.7450 v(pc_5)=1.7296 v(pc_6)=1.7133
 .nodeset v(pc_7)=1.6960 v(pc_8)=1.6775 v(pc_9)=1.6575 v(pc_10)=1.6355 v(pc_11)=1.6107 v(pc_12)=1.5821
 .nodeset v(pc_13)=1.5469 v(pc_14)=1.4982 v(qb5)=0.0030 v(qe1)=0.6339 v(qe5)=0.6790 v(rb_1)=0.6700
-.nodeset v(rb_2)=0.6610 v(rb_3)=0.6519 v(rb_4)=0.6429 v(rbtop)=0.6790 v(rl1_1)=0.8957 v(rl1_2)=0.8867
-.nodeset v(rl1_3)=0.8776 v(rl1_4)=0.8686 v(rl1_5)=0.8596 v(rl1_6)=0.8506 v(rl1_7)=0.8415 v(rl1_8)=0.8325
-.nodeset v(rl1_9)=0.8235 v(rl1_10)=0.8145 v(rl1_11)=0.8054 v(rl1_12)=0.7964 v(rl1_13)=0.7874 v(rl1_14)=0.7783
-.nodeset v(rl1_15)=0.7693 v(rl1_16)=0.7603 v(rl1_17)=0.7513 v(rl1_18)=0.7422 v(rl1_19)=0.7332 v(rl1_20)=0.7242
-.nodeset v(rl1_21)=0.7151 v(rl1_22)=0.7061 v(rl1_23)=0.6971 v(rl1_24)=0.6881 v(rl5_1)=0.8595 v(rl5_2)=0.8144
-.nodeset v(rl5_3)=0.7693 v(rl5_4)=0.7241 v(s1_1)=0.0057 v(s2_1)=0.0057 v(sd_1)=0.0006 v(sd_2)=0.0003
+.nodeset v(rb_2)=0.6610 v(rb_3)=0.6519 v(rb_4)=0.6429 v(rbtop)=0.6790
+.nodeset v(rl1_1)=0.8596 v(rl1_2)=0.8145 v(rl1_3)=0.7694 v(rl1_4)=0.7243
+.nodeset v(s1_1)=0.0057 v(s2_1)=0.0057 v(sd_1)=0.0006 v(sd_2)=0.0003
 .nodeset v(start)=0.0009 v(su_1)=1.7971 v(su_2)=1.7942 v(su_3)=1.7911 v(su_4)=1.7879 v(su_5)=1.7846
 .nodeset v(su_6)=1.7812 v(su_7)=1.7776 v(su_8)=1.7739 v(su_9)=1.7699 v(su_10)=1.7658 v(su_11)=1.7615
 .nodeset v(su_12)=1.7568 v(su_13)=1.7519 v(su_14)=1.7466 v(su_15)=1.7409 v(su_16)=1.7347 v(su_17)=1.7278
