@@ -2,6 +2,8 @@ alstherm_dem loop stability and headroom
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ptat_bias.sp
 .include ../spice/bipolar_core.sp
+.include ../spice/int_ota.sp
+.include ../spice/comparator.sp
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
@@ -35,6 +37,153 @@ xc5be c5be 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmirror vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+
+* integrator OTA in its three feedback configurations, each a copy of the integrator's capacitors
+* and switches held static around int_ota, on the bias above: p1 samples (unity gain through u),
+* p2h and p2l transfer through C_int with vint held 0.2 V above and below vcm by a 1 GOhm DC path
+ve1 e1s 0 0.5986
+ve5 e5s 0 0.640
+
+* p1
+xota_p1 vdd 0 vcm sn_p1 out_p1 nbias int_ota
+vprobe_p1 vint_p1 out_p1 dc 0 ac 0
+iprobe_p1 0 vint_p1 dc 0 ac 0
+xcdv0_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv1_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv2_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv3_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv4_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv5_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv6_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv7_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv8_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv9_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv10_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv11_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv12_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv13_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv14_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv15_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcbe_p1 sn_p1 bbe_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint0_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint1_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint2_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint3_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint4_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint5_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsdv1_p1 bdv_p1 vdd e1_p1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdv5_p1 bdv_p1 0 e5_p1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbe5_p1 bbe_p1 vdd e5_p1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsbes_p1 bbe_p1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu_p1 sn_p1 vdd vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsfb_p1 ci_p1 0 vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsrst_p1 sn_p1 0 ci_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_sn_p1 sn_p1 0 10f
+cw_ci_p1 ci_p1 0 5f
+cw_vint_p1 vint_p1 0 10f
+cw_bdv_p1 bdv_p1 0 20f
+cw_bbe_p1 bbe_p1 0 3f
+re1_p1 e1s e1_p1 190k
+re5_p1 e5s e5_p1 40k
+ce1_p1 e1_p1 0 0.5p
+ce5_p1 e5_p1 0 0.5p
+xcmp_p1 vdd 0 vint_p1 vcm 0 bs_p1 comparator
+
+* p2h
+xota_p2h vdd 0 vcm sn_p2h out_p2h nbias int_ota
+vprobe_p2h vint_p2h out_p2h dc 0 ac 0
+iprobe_p2h 0 vint_p2h dc 0 ac 0
+xcdv0_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv1_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv2_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv3_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv4_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv5_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv6_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv7_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv8_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv9_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv10_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv11_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv12_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv13_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv14_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv15_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcbe_p2h sn_p2h bbe_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint0_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint1_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint2_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint3_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint4_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint5_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsdv1_p2h bdv_p2h 0 e1_p2h 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdv5_p2h bdv_p2h vdd e5_p2h 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbe5_p2h bbe_p2h vdd e5_p2h 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsbes_p2h bbe_p2h 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu_p2h sn_p2h 0 vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsfb_p2h ci_p2h vdd vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsrst_p2h sn_p2h 0 ci_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_sn_p2h sn_p2h 0 10f
+cw_ci_p2h ci_p2h 0 5f
+cw_vint_p2h vint_p2h 0 10f
+cw_bdv_p2h bdv_p2h 0 20f
+cw_bbe_p2h bbe_p2h 0 3f
+re1_p2h e1s e1_p2h 190k
+re5_p2h e5s e5_p2h 40k
+ce1_p2h e1_p2h 0 0.5p
+ce5_p2h e5_p2h 0 0.5p
+xcmp_p2h vdd 0 vint_p2h vcm 0 bs_p2h comparator
+vshift_p2h vint_p2h vdc_p2h 0.2
+rdc_p2h vdc_p2h sn_p2h 1e9
+
+* p2l
+xota_p2l vdd 0 vcm sn_p2l out_p2l nbias int_ota
+vprobe_p2l vint_p2l out_p2l dc 0 ac 0
+iprobe_p2l 0 vint_p2l dc 0 ac 0
+xcdv0_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv1_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv2_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv3_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv4_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv5_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv6_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv7_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv8_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv9_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv10_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv11_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv12_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv13_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv14_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv15_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcbe_p2l sn_p2l bbe_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint0_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint1_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint2_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint3_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint4_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint5_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsdv1_p2l bdv_p2l vdd e1_p2l 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdv5_p2l bdv_p2l 0 e5_p2l 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbe5_p2l bbe_p2l vdd e5_p2l 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsbes_p2l bbe_p2l 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu_p2l sn_p2l 0 vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsfb_p2l ci_p2l vdd vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsrst_p2l sn_p2l 0 ci_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_sn_p2l sn_p2l 0 10f
+cw_ci_p2l ci_p2l 0 5f
+cw_vint_p2l vint_p2l 0 10f
+cw_bdv_p2l bdv_p2l 0 20f
+cw_bbe_p2l bbe_p2l 0 3f
+re1_p2l e1s e1_p2l 190k
+re5_p2l e5s e5_p2l 40k
+ce1_p2l e1_p2l 0 0.5p
+ce5_p2l e5_p2l 0 0.5p
+xcmp_p2l vdd 0 vint_p2l vcm 0 bs_p2l comparator
+vshift_p2l vint_p2l vdc_p2l -0.2
+rdc_p2l vdc_p2l sn_p2l 1e9
+
+
 .control
 set num_threads=1
 set numdgt=6
@@ -44,6 +193,7 @@ option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=200
 
 * operating point and headroom, VDS - VDSAT in volts
 save v(e1) v(e5) v(vbp) v(vbpc) v(vcm) v(ota_out) i(vprobe) i(vidd_bias)
+save v(out_p1) v(vint_p1) i(vprobe_p1) v(out_p2h) v(vint_p2h) i(vprobe_p2h) v(out_p2l) v(vint_p2l) i(vprobe_p2l)
 op
 if (v(e5) - v(e1) < 0.02) | (v(e5) - v(e1) > 0.06) | (v(vbp) < 0.05)
   echo "Error: false operating point"
@@ -62,6 +212,22 @@ let op_e5_v = v(e5)
 let op_bias_idd_ua = i(vidd_bias)*1e6
 print op_bias_pair_v op_bias_tail_v op_bias_leg_source_v op_bias_leg_cascode_v op_unit_source_v op_unit_cascode_v
 print op_vbp_v op_vbpc_v op_vcm_v op_e1_v op_e5_v op_bias_idd_ua
+let op_srcr_p2h = @m.xota_p2h.xsrcr.msky130_fd_pr__pfet_01v8[vds] - @m.xota_p2h.xsrcr.msky130_fd_pr__pfet_01v8[vdsat]
+echo op_int_ota_srcr_margin_high_v = $&op_srcr_p2h
+let op_cpr_p2h = @m.xota_p2h.xcpr.msky130_fd_pr__pfet_01v8[vds] - @m.xota_p2h.xcpr.msky130_fd_pr__pfet_01v8[vdsat]
+echo op_int_ota_cpr_margin_high_v = $&op_cpr_p2h
+let op_cnr_p2l = @m.xota_p2l.xcnr.msky130_fd_pr__nfet_01v8[vds] - @m.xota_p2l.xcnr.msky130_fd_pr__nfet_01v8[vdsat]
+echo op_int_ota_cnr_margin_low_v = $&op_cnr_p2l
+let op_mnr_p2l = @m.xota_p2l.xmnr.msky130_fd_pr__nfet_01v8[vds] - @m.xota_p2l.xmnr.msky130_fd_pr__nfet_01v8[vdsat]
+echo op_int_ota_mnr_margin_low_v = $&op_mnr_p2l
+let op_vint_p1_v = v(vint_p1)
+let op_vint_p2h_v = v(vint_p2h)
+let op_vint_p2l_v = v(vint_p2l)
+print op_vint_p1_v op_vint_p2h_v op_vint_p2l_v
+let op_xsu_vov = @m.xsu_p1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xsu_p1.msky130_fd_pr__nfet_01v8_lvt[vth]
+echo op_u_switch_vov_v = $&op_xsu_vov
+let op_xsfb_vov = @m.xsfb_p2h.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xsfb_p2h.msky130_fd_pr__nfet_01v8_lvt[vth]
+echo op_fb_switch_vov_v = $&op_xsfb_vov
 
 * Tian's probe: voltage injection, then current injection
 * The plots are named through variables, so more ac runs can be added before or after these.
@@ -82,5 +248,64 @@ meas ac bias_phase find bias_loop_deg when bias_loop_db=0 fall=1
 let bias_pm_deg = 180 + bias_phase
 let bias_dc_gain_db = bias_loop_db[0]
 print bias_pm_deg bias_dc_gain_db
+
+* integrator loops
+alter @vprobe_p1[acmag] = 1
+alter @iprobe_p1[acmag] = 0
+alter @vprobe_p2h[acmag] = 1
+alter @iprobe_p2h[acmag] = 0
+alter @vprobe_p2l[acmag] = 1
+alter @iprobe_p2l[acmag] = 0
+ac dec 40 10 100meg
+set int_vplot = $curplot
+alter @vprobe_p1[acmag] = 0
+alter @iprobe_p1[acmag] = 1
+alter @vprobe_p2h[acmag] = 0
+alter @iprobe_p2h[acmag] = 1
+alter @vprobe_p2l[acmag] = 0
+alter @iprobe_p2l[acmag] = 1
+ac dec 40 10 100meg
+set int_iplot = $curplot
+let tv_p1 = -{$int_vplot}.v(out_p1) / {$int_vplot}.v(vint_p1)
+let ia_p1 = -{$int_iplot}.i(vprobe_p1)
+let ti_p1 = -ia_p1 / (ia_p1 + 1)
+let t_p1 = (tv_p1 * ti_p1 - 1) / (tv_p1 + ti_p1 + 2)
+let mag_p1 = db(t_p1)
+let ph_p1 = 180 / pi * cph(t_p1)
+meas ac ugf_p1 when mag_p1 = 0
+meas ac phu_p1 find ph_p1 when mag_p1 = 0
+meas ac a0_p1 find mag_p1 at = 10
+let pm_p1 = 180 + phu_p1
+echo integrator_pm_p1_deg = $&pm_p1
+echo integrator_ugf_p1_hz = $&ugf_p1
+echo integrator_loop_gain_p1_db = $&a0_p1
+let tv_p2h = -{$int_vplot}.v(out_p2h) / {$int_vplot}.v(vint_p2h)
+let ia_p2h = -{$int_iplot}.i(vprobe_p2h)
+let ti_p2h = -ia_p2h / (ia_p2h + 1)
+let t_p2h = (tv_p2h * ti_p2h - 1) / (tv_p2h + ti_p2h + 2)
+let mag_p2h = db(t_p2h)
+let ph_p2h = 180 / pi * cph(t_p2h)
+meas ac ugf_p2h when mag_p2h = 0
+meas ac phu_p2h find ph_p2h when mag_p2h = 0
+meas ac a0_p2h find mag_p2h at = 10
+let pm_p2h = 180 + phu_p2h
+echo integrator_pm_p2h_deg = $&pm_p2h
+echo integrator_ugf_p2h_hz = $&ugf_p2h
+echo integrator_loop_gain_p2h_db = $&a0_p2h
+let tv_p2l = -{$int_vplot}.v(out_p2l) / {$int_vplot}.v(vint_p2l)
+let ia_p2l = -{$int_iplot}.i(vprobe_p2l)
+let ti_p2l = -ia_p2l / (ia_p2l + 1)
+let t_p2l = (tv_p2l * ti_p2l - 1) / (tv_p2l + ti_p2l + 2)
+let mag_p2l = db(t_p2l)
+let ph_p2l = 180 / pi * cph(t_p2l)
+meas ac ugf_p2l when mag_p2l = 0
+meas ac phu_p2l find ph_p2l when mag_p2l = 0
+meas ac a0_p2l find mag_p2l at = 10
+let pm_p2l = 180 + phu_p2l
+echo integrator_pm_p2l_deg = $&pm_p2l
+echo integrator_ugf_p2l_hz = $&ugf_p2l
+echo integrator_loop_gain_p2l_db = $&a0_p2l
+let pm = min(vecmin(pm_p1), min(vecmin(pm_p2h), vecmin(pm_p2l)))
+echo integrator_pm_deg = $&pm
 .endc
 .end
