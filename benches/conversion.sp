@@ -34,10 +34,12 @@ xafe vdd 0 clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 dv vi
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 .save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 
-.tran 0.1u 2000u
+.tran 50n 2000u
 
 .control
 set num_threads=1
+* Latches in phase_gen flipped at larger steps with the trapezoidal method.
+option method=gear trtol=2 chgtol=1e-16
 run
 set wr_vecnames
 set wr_singlescale

@@ -1,0 +1,74 @@
+# alstherm_dem
+
+alstherm_dem is a substrate-PNP temperature-to-digital front end for the body-temperature channel of a wearable
+SoC on SKY130. It is meant to read within ±1.0 °C from 0 to 70 °C after one PTAT trim at 25 °C, drawing under
+8 µA from 1.62 to 1.98 V, with a 50 kHz clock from the system. A PTAT/R bias feeds a PNP pair through six
+cascoded unit sources that rotate every clock, so the 1:5 current ratio averages to exactly 5 over each group of
+six cycles. A first-order incremental switched-capacitor modulator digitises μ = α·ΔVBE/(VBE + α·ΔVBE), and a
+small SystemVerilog controller resets the integrator, steps the rotation and counts the bitstream.
+
+```
+ clk 50 kHz --> alstherm_ctrl (SV) --> sel_in[5:0], int_rst, run, count[11:0], done
+                   ^ dv                 |
+  +-------------+  |     +--------------v--------------+       +--------------+
+  | ptat_bias   | vbp    | unit_array                  | out1  | pnp_quad     |
+  | PTAT/R, OTA +--vbpc->| 6 cascoded units, steering  +------>| e1 (1 unit)  |
+  | start-up    |        | unit k -> out1 when sel[k]  | out5  | e5 (5 units) |
+  +--+----------+        +-----------------------------+------>+--+-------+---+
+     | nbias, vcm                                               | e1    | e5
+  +--v----------------------------------------------------------v-------v---+
+  | sc_integrator: Cdv = 16 Cu samples e1 then e5, Cbe = Cu samples e5 then  |
+  | vss, CDS integrator around int_ota; comparator (StrongARM + SR latch);   |
+  | phase_gen: phases, strobe, sel and dv latches --------------------- dv ->|
+  +--------------------------------------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+On a fresh machine of this kind (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 and
+the `signoff` command), run the main job, a 96-cycle conversion of the whole circuit at typical and 25 °C, which
+prints the count, the residue and the reading:
+
+    make conversion
+
+and run the tests, pytest and then the whole sign-off:
+
+    bash .ci/run
+
+`.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim, and
+calls `make test`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines, which runs the benches at the
+typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits
+(`signoff/alstherm_dem.limits.toml`, included by `signoff/alstherm_dem.toml`). Its last line is the verdict, and
+only SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints
+that list.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
+| `rtl/` | the controller and its d_cosim wrapper |
+| `benches/` | ngspice decks of the sign-off benches, the controller include and the start-up post script |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, and the benches' post scripts |
+| `tests/` | pytest, the controller testbenches, `cases/` and `fixtures/` |
+| `doc/` | design review table and design notes |
+| `signoff/` | the configuration, the copied limits and the pending list |
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make test` | pytest, then `signoff run signoff/alstherm_dem.toml` |
+| `make conversion` | the whole-circuit conversion at typical |
+| `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
+| `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
+| `make rotation-study` | the rotation-order study of the design review's finding R2 |
+| `make cpu` | CPU time of the whole-circuit conversion at typical |
