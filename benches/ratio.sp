@@ -45,6 +45,9 @@ xmirror vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 set num_threads=1
 * Operating points to 1 uV: the default reltol leaves e1 and e5 up to 0.6 mV off.
 option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=200
+* Where Newton fails, power up in a 1 ms transient rather than gmin stepping, which can carry a
+* res_xhigh_po segment into overflow or onto a false state.
+optran 1 0 0 1u 1m 100u
 set numdgt=8
 save i(vout1) i(vout5) v(e1) v(e5) v(vbp)
 let level = @vsup[dc]
