@@ -50,9 +50,11 @@ Failures met
      - The tap lifts (R_L, 31 segments) moved to res_high_po, which has a linear model and a proper
        temperature coefficient. Rb and R_β stay res_xhigh_po as the specification asks. Every internal node of
        ptat_bias, bias_ota and the unit stacks got a ``.nodeset`` from a converged operating point at tt, 25 °C.
-       With these, tt_mm seeds 1 to 12 converge without gmin stepping except seed 4, which needs it and lands on
-       the right state. The error bench sweeps temperature as a DC sweep in each phase, so every point starts
-       from its neighbour.
+       With these, tt_mm seeds 1 to 12 converge without gmin stepping except seed 4. The error bench sweeps
+       temperature as a DC sweep in each phase, so every point starts from its neighbour, and the error and ratio
+       benches replace gmin and source stepping by a 1 ms power-up transient (``optran 1 0 0 1u 1m 100u``)
+       where Newton fails. ``signoff sim signoff/alstherm_dem.toml error --corner tt`` then ran all 20
+       samples, where it had voided 3 of 20 before, in 42 s of wall time on three cores.
    * - The default tolerances left e1 about 0.5 mV off in the operating point.
      - reltol = 1e-3.
      - The error, ratio, stability and startup benches solve their operating points with reltol = 1e-6,
