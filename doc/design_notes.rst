@@ -80,3 +80,95 @@ Failures met
      - Phases built from five slow current-starved delay ramps, whose transitions overlap in the logic.
      - The conversion decks cap the step at 50 ns with ``method=gear``. The phase generator is being rebuilt with
        regenerated edges.
+   * - In the idle state before the first start, e5 sat at 0.02 V and vint at the rail (hand run of the
+       conversion deck, 0 to 45 µs).
+     - The dv latch is transparent only in φ1, so after power-up it holds whatever the operating point gave it,
+       and the frozen end-of-φ2 state can then turn on Cbe's switch to vss and its hold switch to e5 together.
+     - Not mended yet. The reset cycle at the start of a conversion brings e1 and e5 back within one clock, so
+       the counted cycles are not affected. The dv latch needs a defined state while run is low.
+
+Rotation order
+--------------
+
+``tests/test_rotation_order.py`` drives the controller's own pointer sequence, from Icarus, through a behavioural
+first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ from 0.45 to 0.60 in steps of
+2e-4 and then finely around each order's worst point. It gates nothing. The worst reading errors with 640 °C per
+unit of μ were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Worst error, μ from 0.45 to 0.60
+     - At μ
+     - Worst error, 0 to 70 °C only
+   * - modulo 6
+     - 0.165 °C
+     - 0.50027
+     - 0.163 °C
+   * - barrel (the default)
+     - 0.159 °C
+     - 0.58313
+     - 0.089 °C
+   * - dem_mode
+     - 0.0017 °C
+     -
+     - 0.0017 °C
+
+The barrel order does not remove the lock, it moves it. Near μ = 7/12 the number of ΔVBE transfers in a 36-cycle
+barrel period is 15, not a multiple of six, and that point sits only about 7 °C above the range. One-off runs
+with seeds 2 to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode. The unit sources
+here match far better than σ = 0.5 % (the ratio bench's static ratio has σ = 0.017 over 30 samples at tt, about
+0.34 % per unit), but dem_mode is the order that removes the lock, and it should become the default once the
+model can show the effect on the error row.
+
+Top-plate switches
+------------------
+
+u, fb and rst pass vcm and vint (0.6 to 1.0 V) with their body at vss. A plain nfet_01v8 there is below threshold
+at ss, 1.62 V, because of the body effect, so these three switches are nfet_01v8_lvt. Every other device is
+nfet_01v8 or pfet_01v8, sized from the gm/ID tables.
+
+Supply bench length
+-------------------
+
+The supply bench converts 24 cycles (n_rot = 4) at 1.62 V and again at 1.98 V in one transient, because d_cosim
+on Icarus does not survive ``reset`` and a second ``tran``, and two 96-cycle conversions would cost about
+80 CPU-minutes a corner. The residue removes the quantisation of the short conversion, and a supply-dependent
+charge error per cycle shows in μ the same way after 24 cycles as after 96.
+
+CPU time of the whole-circuit conversion
+----------------------------------------
+
+The plan allows 4 CPU-minutes for the 96-cycle conversion of the whole circuit at tt. It is not met. The
+attempts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - What changed and the figure it gave
+     - Run
+   * - 1. Default method, 0.1 µs step
+     - 200 µs (ten cycles) took 187 s of CPU, about 19 s a cycle, and the phase generator's latches flipped
+       during φ2 in longer runs, so the bitstream could not be trusted.
+     - hand run of the conversion deck with ``.tran 0.1u 200u``, ``time ngspice -b``
+   * - 2. ``option bypass=1 klu``, 0.5 µs step
+     - Matrix load time fell from 66 s to 46 s on a 130 µs window (about 30 % less load), with no change
+       to the waveforms seen. Not adopted until a full conversion has been compared.
+     - hand runs of the conversion deck, ``rusage all``
+   * - 3. Phase generator with two regenerated delays in place of five slow ramps (146 MOS against 163)
+     - The modulator block bench fell from 753 s to 111 s of CPU for 98 cycles with the default method, but the
+       StrongARM and the latches still flipped in the simulator and μ was off by 3.2e-2. With the settings that
+       avoid most flips it took 489 s and μ was off by 1.2e-3. Not adopted.
+     - ``benches/modulator.sp`` variants, ``/usr/bin/time -f %U ngspice -b``
+   * - In use: gear, trtol = 2, chgtol = 1e-16, 50 ns step cap
+     - 330 µs (16.5 cycles) took 419 s of CPU, about 25 s a cycle, so about 40 CPU-minutes for a conversion.
+       The sign-off run gives the exact figure.
+     - hand run of the conversion deck with ``.tran 50n 330u``, ``/usr/bin/time -f %U ngspice -b``
+
+The cost is set by the 50 ns cap, which keeps the simulator from flipping the StrongARM and the latches between
+steps (about 40,000 time points over 2 ms), and by the 400 or so BSIM4 devices, each load of which takes about
+3 ms. The next step is a comparator that rests in precharge except for a short evaluation pulse, with MIM
+capacitance on every latch node, so that the cap can go.

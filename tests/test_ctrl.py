@@ -1,11 +1,12 @@
 """Icarus testbench of the conversion controller."""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from icarus import compile_bench, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
@@ -13,23 +14,9 @@ SOURCES = [ROOT / "tests" / "ctrl_tb.sv", ROOT / "rtl" / "alstherm_ctrl.sv"]
 GROUPS = ["lengths", "counting", "barrel", "dem_mode", "start_while_busy", "reset"]
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not installed, the controller cannot be simulated")
-    return path
-
-
 @pytest.fixture(scope="module")
 def testbench():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "ctrl_tb.vvp"
-    result = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return image
+    return compile_bench(BUILD / "ctrl_tb.vvp", SOURCES)
 
 
 def simulate(image, *plusargs):

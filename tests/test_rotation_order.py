@@ -4,12 +4,12 @@ The figures gate nothing. Only a simulation that cannot run, or fails its own ch
 """
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
-import pytest
+
+from icarus import compile_bench, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
@@ -35,13 +35,6 @@ THERMAL_VOLTAGE = 0.025693
 ALPHA = 16.0
 DEGREES_PER_MU = 640.0
 ORDERS = ("modulo6", "barrel", "dem_mode")
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not installed, the loop cannot be simulated")
-    return path
 
 
 def unit_errors_ppm():
@@ -71,13 +64,7 @@ def loop_errors(mu, sequence, errors_ppm):
 
 
 def test_rotation_orders(tmp_path):
-    BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "rotation_loop_tb.vvp"
-    result = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
+    image = compile_bench(BUILD / "rotation_loop_tb.vvp", SOURCES)
 
     errors_ppm = unit_errors_ppm()
     trace = tmp_path / "barrel_trace.txt"
