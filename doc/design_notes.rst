@@ -86,6 +86,16 @@ Failures met
        and the frozen end-of-φ2 state can then turn on Cbe's switch to vss and its hold switch to e5 together.
      - Not mended yet. The reset cycle at the start of a conversion brings e1 and e5 back within one clock, so
        the counted cycles are not affected. The dv latch needs a defined state while run is low.
+   * - The error bench gave no value at slow_cold and fast_hot: every one of the 40 mismatch samples there
+       reported a false operating point (sign-off run of this commit's parent).
+     - Newton fails at those corners under mismatch, and the power-up transient that replaces gmin stepping
+       (``optran``) leaves the circuit unpowered for the points that follow it, so e1 and e5 read zero.
+     - Not mended yet. At tt the same bench converges directly in all 20 samples.
+   * - integrator_pm was 49.1° at slow_cold, 0 °C (sign-off run), against 62.5° in the block run with an ideal
+       bias.
+     - The real bias gives less int_ota current at ss, 0 °C, and in φ2 with vint at 1.0 V the fb switch is
+       just below threshold, so its resistance sets the second pole.
+     - Not mended yet: a wider fb switch or more output current in int_ota.
 
 Rotation order
 --------------
