@@ -25,7 +25,23 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of the commit before this one
+(8 cores, 2026-12-20), read from its bench logs. The conversion and supply benches had not finished when this
+README was written, so their rows carry no figure here. Every figure is from schematics, since nothing is drawn yet.
+
+| Row | Limit | Measured | Where |
+|---|---|---|---|
+| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.23 to 0.13 °C | tt, 20 mismatch samples (no value at slow_cold and fast_hot, see pending) |
+| Error before the trim (reported) | none | −0.46 to 0.73 °C | tt, 20 mismatch samples |
+| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0002 | tt, 25 °C, 30 samples |
+| Static current ratio, one phase (reported) | none | 4.954 to 5.031 (mean ± 3σ 4.949 to 5.050) | tt, 25 °C, 30 samples |
+| Bias current error 500 µs after the ramp | at most 1 % | 0 % | every corner, 0 and 70 °C, 1.62 V |
+| Bias loop phase margin | at least 60° | 69.9° to 76.1° | every corner, 0 and 70 °C |
+| Integrator phase margin | at least 60° | 49.1° to 101.2° | every corner, 0 and 70 °C (misses at slow_cold, 0 °C) |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | not finished | every corner |
+| Supply current at tt | at most 8 µA | not finished | tt |
+| 96-cycle conversion against its node voltages | ±0.3 °C | not finished | tt, and every corner |
+| Resolution, agreement, logic bench, flow | | no bench yet | |
 
 ## Quick start
 
@@ -40,7 +56,8 @@ and run the tests, pytest and then the whole sign-off:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim, and
-calls `make test`.
+calls `make test`. The whole run takes well over an hour on 8 cores today, because each whole-circuit conversion
+costs about an hour of CPU (see the design notes), against the 30 minutes that CI aims at.
 
 ## Sign-off
 
