@@ -174,8 +174,9 @@ attempts:
        avoid most flips it took 489 s and μ was off by 1.2e-3. Not adopted.
      - ``benches/modulator.sp`` variants, ``/usr/bin/time -f %U ngspice -b``
    * - In use: gear, trtol = 2, chgtol = 1e-16, 50 ns step cap
-     - 330 µs (16.5 cycles) took 419 s of CPU, about 25 s a cycle, so about 40 CPU-minutes for a conversion.
-       The sign-off run gives the exact figure.
+     - 330 µs (16.5 cycles) took 419 s of CPU alone, about 25 s a cycle, so about 40 CPU-minutes for a
+       conversion. In the sign-off run, with six whole-circuit runs side by side on 8 cores, the supply bench's
+       68 cycles had taken more than 45 CPU-minutes, so a conversion there costs about an hour.
      - hand run of the conversion deck with ``.tran 50n 330u``, ``/usr/bin/time -f %U ngspice -b``
 
 The cost is set by the 50 ns cap, which keeps the simulator from flipping the StrongARM and the latches between
