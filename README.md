@@ -26,8 +26,8 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
 ## Results
 
 The figures below come from the sign-off run of `bash .ci/run` on a clean clone of the commit before this one
-(8 cores, 2026-12-20), read from its bench logs. The conversion and supply benches had not finished when this
-README was written, so their rows carry no figure here. Every figure is from schematics, since nothing is drawn yet.
+(8 cores, 2026-12-20), read from its bench logs. The conversion bench had not finished when this README was
+written, so its rows carry no figure here. Every figure is from schematics, since nothing is drawn yet.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
@@ -38,7 +38,7 @@ README was written, so their rows carry no figure here. Every figure is from sch
 | Bias current error 500 µs after the ramp | at most 1 % | 0 % | every corner, 0 and 70 °C, 1.62 V |
 | Bias loop phase margin | at least 60° | 69.9° to 76.1° | every corner, 0 and 70 °C |
 | Integrator phase margin | at least 60° | 49.1° to 101.2° | every corner, 0 and 70 °C (misses at slow_cold, 0 °C) |
-| Reading change from 1.62 to 1.98 V | at most 0.2 °C | not finished | every corner |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.116 to 0.534 °C | every corner, 25 °C, 24-cycle conversions (misses at tt and slow_cold) |
 | Supply current at tt | at most 8 µA | not finished | tt |
 | 96-cycle conversion against its node voltages | ±0.3 °C | not finished | tt, and every corner |
 | Resolution, agreement, logic bench, flow | | no bench yet | |
