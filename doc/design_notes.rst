@@ -96,6 +96,11 @@ Failures met
      - The real bias gives less int_ota current at ss, 0 °C, and in φ2 with vint at 1.0 V the fb switch is
        just below threshold, so its resistance sets the second pole.
      - Not mended yet: a wider fb switch or more output current in int_ota.
+   * - The reading moved by 0.32 °C at tt and 0.53 °C at slow_cold from 1.62 V to 1.98 V (sign-off run,
+       supply bench, 24-cycle conversions), against 0.2 °C. At fast_hot it moved by 0.12 °C.
+     - Not traced yet. Candidates are the supply dependence of the u and fb injections, whose cancellation was
+       tuned at one supply, and of the bias current through the cascodes' finite output resistance.
+     - Not mended yet.
 
 Rotation order
 --------------
