@@ -75,8 +75,8 @@ xsdv1_p1 bdv_p1 vdd e1_p1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xsdv5_p1 bdv_p1 0 e5_p1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbe5_p1 bbe_p1 vdd e5_p1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsbes_p1 bbe_p1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p1 sn_p1 vdd vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsfb_p1 ci_p1 0 vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsu_p1 sn_p1 vdd vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsfb_p1 ci_p1 0 vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
 xsrst_p1 sn_p1 0 ci_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cw_sn_p1 sn_p1 0 10f
 cw_ci_p1 ci_p1 0 5f
@@ -120,8 +120,8 @@ xsdv1_p2h bdv_p2h 0 e1_p2h 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsdv5_p2h bdv_p2h vdd e5_p2h 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbe5_p2h bbe_p2h vdd e5_p2h 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsbes_p2h bbe_p2h 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p2h sn_p2h 0 vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsfb_p2h ci_p2h vdd vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsu_p2h sn_p2h 0 vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsfb_p2h ci_p2h vdd vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
 xsrst_p2h sn_p2h 0 ci_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cw_sn_p2h sn_p2h 0 10f
 cw_ci_p2h ci_p2h 0 5f
@@ -167,8 +167,8 @@ xsdv1_p2l bdv_p2l vdd e1_p2l 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xsdv5_p2l bdv_p2l 0 e5_p2l 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbe5_p2l bbe_p2l vdd e5_p2l 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsbes_p2l bbe_p2l 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p2l sn_p2l 0 vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsfb_p2l ci_p2l vdd vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsu_p2l sn_p2l 0 vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsfb_p2l ci_p2l vdd vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
 xsrst_p2l sn_p2l 0 ci_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cw_sn_p2l sn_p2l 0 10f
 cw_ci_p2l ci_p2l 0 5f

@@ -5,6 +5,13 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends phase_gen_inv
 
+* long-channel inverter into a small MIM load, about 7 ns a stage
+.subckt phase_gen_inv_slow vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends phase_gen_inv_slow
+
 .subckt phase_gen_nand2 vdd vss a b y
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -54,45 +61,87 @@ xrp y ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 xrn y ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends phase_gen_delay
 
+* The same ramp starved on the rising input edge only: y rises late and falls at once.
+.subckt phase_gen_delay_rise vdd vss a y nstarve cw=8
+xpi ramp a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xni ramp a ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns ns nstarve vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
+xrp y ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrn y ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends phase_gen_delay_rise
+
+* Switch states, active high: fb = phi2e, p2 = phi2, p1e = phi1e (u), p2w = phi2 widened on both
+* sides (it opens the hold switch of the capacitor that transfers). With run low the integrator
+* stays closed (fb on) in its end-of-phi2 state and the dv latch is held low.
+*
+* clk rises: strobe at once for one short delay; after the long delay (about 3.5 us, so the
+* strobe's kickback on vint has settled) fb opens (cl), then p2 opens (k1), then u closes (k2),
+* and only then do the bottom plates return to their sampling nodes (k3), against the OTA held
+* in unity gain.
+* clk falls: cl falls at once and u opens (the sampling edge), then p2w opens the hold switch
+* and fb closes (k1), then p2 makes the transfer (k2).
 .subckt phase_gen vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 bs nbias
 + strobe sel0 sel1 sel2 sel3 sel4 sel5 dv g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst
 
-* starve bias, about 40 nA per delay edge
+* Starve bias, about 40 nA per delay edge, from local diodes, so the ramps' coupling lands on
+* pstarve and nstarve and not on nbias, which also biases int_ota.
 xbn pstarve nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbp pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp2 nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2 nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the starve nodes' decoupling, so a ramp's edge moves them by well under a millivolt
+xcps pstarve vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcns nstarve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* from an operating point at tt, 25 C, so Newton starts near the running bias
+.nodeset v(pstarve)=0.85 v(nstarve)=0.57
+* The dv latch powers up in either state, and either is a valid idle state. The operating point
+* can also land on its metastable middle, where Cbe's switches to e5 and to vss both conduct, so
+* it is started low.
+.nodeset v(dv)=0 v(dvb)=1.8
 
 * clock buffer
 xck0 vdd vss clk clkb phase_gen_inv
 xck1 vdd vss clkb c0 phase_gen_inv
 
-* delay chain, about 0.2 us a unit (c2 is two units after c1)
-xd1 vdd vss c0 c1 nbias pstarve phase_gen_delay
-xd2 vdd vss c1 c2 nbias pstarve phase_gen_delay cw=4.3
-xd3 vdd vss c2 c3 nbias pstarve phase_gen_delay
-xd4 vdd vss c3 c4 nbias pstarve phase_gen_delay
-xd5 vdd vss c4 c5 nbias pstarve phase_gen_delay
-
-* strobe = c0 and not c1
-xst vdd vss clkb c1 strobe_slow phase_gen_nor2
+* strobe = c0 and not cs, about 30 ns: long enough for the StrongARM to resolve, short enough
+* that it rests in precharge, with the SR latch holding bs, for all but a moment of the cycle
+xds1 vdd vss c0 cs1 phase_gen_inv_slow
+xds2 vdd vss cs1 cs2 phase_gen_inv_slow
+xds3 vdd vss cs2 cs3 phase_gen_inv_slow
+xds4 vdd vss cs3 cs phase_gen_inv_slow
+xst vdd vss clkb cs strobe_slow phase_gen_nor2
 * Sharpen the strobe. A slow falling edge lets the precharge devices fight the
 * StrongARM while the tail still conducts, and the decision can flip.
 xst1 vdd vss strobe_slow strobe_b phase_gen_inv
 xst2 vdd vss strobe_b strobe phase_gen_inv
 
-* phases
-xp2e vdd vss c2 c1 run p2e phase_gen_nand3
-xp2 vdd vss c3 c2 run p2 phase_gen_nand3
-xp2w vdd vss c4 c1 run p2w phase_gen_nand3
-xp1n vdd vss c5 c0 run p1eb phase_gen_nand3
-xp1 vdd vss p1eb p1e phase_gen_inv
+* the long delay after the rising edge, then three short ones on both edges
+xdl vdd vss c0 cl nstarve phase_gen_delay_rise
+xd1 vdd vss cl k1 nstarve pstarve phase_gen_delay
+xd2 vdd vss k1 k2 nstarve pstarve phase_gen_delay
+xd3 vdd vss k2 k3 nstarve pstarve phase_gen_delay
 
-* sel and dv latches, open during p1e
+* phases
+xfo vdd vss cl k1 fbn phase_gen_nor2
+xfoi vdd vss fbn fbo phase_gen_inv
+xp2e vdd vss fbo run p2e phase_gen_nand2
+xpo vdd vss k1 k2 p2n phase_gen_nor2
+xpoi vdd vss p2n p2o phase_gen_inv
+xp2 vdd vss p2o run p2 phase_gen_nand2
+xp1n vdd vss k2 cl run p1eb phase_gen_nand3
+xp1 vdd vss p1eb p1e phase_gen_inv
+xp2w vdd vss k3 k1 run p2w phase_gen_nand3
+
+* sel latches, open during p1e
 xls0 vdd vss sel_in0 p1e p1eb sel0 selb0 phase_gen_latch
 xls1 vdd vss sel_in1 p1e p1eb sel1 selb1 phase_gen_latch
 xls2 vdd vss sel_in2 p1e p1eb sel2 selb2 phase_gen_latch
 xls3 vdd vss sel_in3 p1e p1eb sel3 selb3 phase_gen_latch
 xls4 vdd vss sel_in4 p1e p1eb sel4 selb4 phase_gen_latch
 xls5 vdd vss sel_in5 p1e p1eb sel5 selb5 phase_gen_latch
+* dv latch, open during p1e. It holds through run falling, so the last transfer stays as it
+* is and vint keeps the residue.
 xldv vdd vss bs p1e p1eb dv dvb phase_gen_latch
 
 * bottom-plate switch gates
@@ -112,11 +161,11 @@ xgr1 vdd vss int_rst rstb phase_gen_inv
 xgr vdd vss rstb g_rst phase_gen_inv
 
 cwire_c0 c0 vss 3f
-cwire_c1 c1 vss 2f
-cwire_c2 c2 vss 2f
-cwire_c3 c3 vss 2f
-cwire_c4 c4 vss 2f
-cwire_c5 c5 vss 2f
+cwire_cs cs vss 2f
+cwire_cl cl vss 2f
+cwire_k1 k1 vss 2f
+cwire_k2 k2 vss 2f
+cwire_k3 k3 vss 2f
 cwire_p2e p2e vss 1f
 cwire_p2 p2 vss 2f
 cwire_p2w p2w vss 2f

@@ -42,11 +42,12 @@ xsbe5 bbe g_be_e5 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xsbes bbe g_be_vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Top-plate switches in lvt. They pass vcm and vint (up to 1.0 V) with the
-* body at vss, and nfet_01v8 is off there at ss, 1.62 V. fb is wider than u
-* because its injection splits less evenly, and the widths are set so the two
-* cancel in the integrated charge.
-xsu sn g_u vint vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsfb ci g_fb vint vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* body at vss, and nfet_01v8 is off there at ss, 1.62 V. fb is 0.84 wide or more
+* so that its resistance keeps the integrator's second pole clear at ss, 0 C.
+* fb is wider than u because its injection splits less evenly, and the widths
+* are set so the two cancel in the integrated charge (within 0.02 fC a cycle).
+xsu sn g_u vint vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsfb ci g_fb vint vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
 xsrst sn g_rst ci vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vcm decoupling, 2 pF
