@@ -24,38 +24,6 @@ vnrot6 nrot6 0 0
 vnrot7 nrot7 0 0
 vnrot8 nrot8 0 0
 vnrot9 nrot9 0 0
-.include controller.inc
-
-xafe vdd 0 clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 dv vint e1 e5 alstherm_afe
-
-.save v(clk) v(run) v(dv) v(e1) v(e5) v(vint) i(vsup)
-.save v(xafe.strobe) v(xafe.g_u) v(xafe.g_fb) v(xafe.g_dv_e5) v(xafe.g_be_vss)
-.save v(xafe.sel0) v(xafe.sel1) v(xafe.sel2) v(xafe.sel3) v(xafe.sel4) v(xafe.sel5)
-.save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
-.save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-
 .tran 50n 2000u
-
-.control
-set num_threads=1
-* Latches in phase_gen flipped at larger steps with the trapezoidal method.
-option method=gear trtol=2 chgtol=1e-16
-run
-set wr_vecnames
-set wr_singlescale
-let strobe = v(xafe.strobe)
-let p1e = v(xafe.g_u)
-let p2e = v(xafe.g_fb)
-let p2dv = v(xafe.g_dv_e5)
-let p2be = v(xafe.g_be_vss)
-let sel0 = v(xafe.sel0)
-let sel1 = v(xafe.sel1)
-let sel2 = v(xafe.sel2)
-let sel3 = v(xafe.sel3)
-let sel4 = v(xafe.sel4)
-let sel5 = v(xafe.sel5)
-let idd = i(vsup)
-wrdata conversion.txt clk run dv e1 e5 vint strobe p1e p2e p2dv p2be idd sel0 sel1 sel2 sel3 sel4 sel5
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
-.endc
+.include whole_circuit.inc
 .end
