@@ -15,6 +15,9 @@ COUNT_BITS = [f"count{k}" for k in range(12)]
 NEEDED = ["clk", "run", "dv", "e1", "e5", "vint", "strobe", "p1e", "p2e", "p2dv", "p2be", "idd", *SELECTS, *COUNT_BITS]
 # vint is read this long after the last edge, once the final strobe's kickback has settled
 HOLD_DELAY = 4e-6
+# Nodes are read this long before a phase's edge crosses half supply. u opens a few ns before its gate
+# crosses, and the same edge closes the sel latches, whose kick reaches e1 by 0.6 mV at the crossing.
+SETTLED_LEAD = 20e-9
 
 
 def conversions(waves, threshold):
@@ -43,14 +46,14 @@ def analyse(waves, edges, threshold, fit):
     # phi2's transfer is complete at the rising edge that ends it, and the last one never reopens
     p1e_falls, p2e_falls = waves.edges("p1e", threshold, rising=False), waves.edges("p2e", threshold, rising=False)
     phi1_end = np.array([after(p1e_falls, edge) for edge in edges[1:-1]])
-    phi2_end = edges[2:] - 20e-9
+    phi2_end = edges[2:] - SETTLED_LEAD
     if np.any(phi1_end > edges[2:]):
         raise ValueError("phi1 does not end inside every counted cycle")
-    e1, e5 = waves.at("e1", phi1_end), waves.at("e5", phi1_end)
+    e1, e5 = waves.at("e1", phi1_end - SETTLED_LEAD), waves.at("e5", phi1_end - SETTLED_LEAD)
     vbe = float(np.mean(e5))
     dvbe = float(np.mean(waves.at("e5", phi2_end) - e1))
 
-    vint_start = float(waves.at("vint", after(p2e_falls, edges[1]) - 20e-9))
+    vint_start = float(waves.at("vint", after(p2e_falls, edges[1]) - SETTLED_LEAD))
     vint_end = waves.mean("vint", edges[-1] + HOLD_DELAY, edges[-1] + HOLD_DELAY + 1e-6)
     residue = vint_end - vint_start
     mu_count = reading.mu_from_count(count, cycles, residue, vbe, dvbe)

@@ -30,11 +30,12 @@ class Signal:
 
 
 def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=10e-9, dv_delay=20e-9,
-             late_sel=None, idd=5e-6, residue_error=0.0):
+             late_sel=None, idd=5e-6, residue_error=0.0, e1_kick=0.0):
     """Return (names, table). late_sel = (counted cycle, delay after the start of phi1) moves one sel change late."""
     digital = ["clk", "run", "dv", "strobe", "p1e", "p2e", "p2dv", "p2be", *[f"sel{k}" for k in range(6)],
                *[f"count{k}" for k in range(12)]]
     signals = {name: Signal(0.0) for name in digital}
+    kicks = []
     for name in ("p2e", "p2dv"):
         signals[name] = Signal(VDD)
     vint = Signal(vint_reset)
@@ -76,6 +77,7 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
         dv = decision
         signals["dv"].step(rise + P1E_RISE + dv_delay, VDD * dv)
         signals["p1e"].step(fall, 0.0)
+        kicks.append(fall)
         signals["p2e"].step(fall + P2E_RISE - PERIOD / 2, VDD)
         signals["p2dv" if dv else "p2be"].step(fall + P2_RISE - PERIOD / 2, VDD)
         if counted >= 0:
@@ -90,8 +92,13 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
 
     times = np.union1d(np.linspace(0, total * PERIOD, 20 * total),
                        [moment for signal in [*signals.values(), vint] for moment, _ in signal.points])
+    times = np.union1d(times, [moment + offset for moment in kicks for offset in (-1e-9, 100e-9)])
+    # the sel latches closing at the end of phi1 kick e1 for 100 ns
+    kicked = np.zeros_like(times)
+    for moment in kicks:
+        kicked[(times >= moment) & (times < moment + 100e-9)] = e1_kick
     columns = {name: signal.sample(times) for name, signal in signals.items()}
-    columns |= {"vint": vint.sample(times), "e1": np.full_like(times, e1), "e5": np.full_like(times, e5),
+    columns |= {"vint": vint.sample(times), "e1": e1 + kicked, "e5": np.full_like(times, e5),
                 "idd": np.full_like(times, -idd)}
     names = ["time", *columns]
     return names, np.column_stack([times, *columns.values()]), count

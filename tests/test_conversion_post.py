@@ -113,3 +113,9 @@ def test_no_conversion_fails(tmp_path, fit):
         np.savetxt(stream, table, fmt="%.9e")
     with pytest.raises(ValueError):
         conversion_post.conversions(Waveforms(path, conversion_post.NEEDED), 0.9)
+
+
+def test_nodes_are_read_before_the_kick_at_the_end_of_phi1(tmp_path, fit):
+    (result,) = run(tmp_path, fit, e1_kick=-0.6e-3)
+    assert result["dvbe_v"] == pytest.approx(0.640 - 0.5986, abs=1e-7)
+    assert abs(result["conv_error_c"]) < 0.005
