@@ -42,7 +42,7 @@ option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=200
 * Where Newton fails, power up in a 1 ms transient rather than gmin stepping, which can carry a
 * res_xhigh_po segment into overflow or onto a false state.
 optran 1 0 0 1u 1m 100u
-save v(e1) v(e5) v(vbp)
+save v(e1) v(e5) v(vbp) v(vcm)
 let level = @vsup[dc]
 echo "# temp_c phase e1_v e5_v" > error_nodes.txt
 
@@ -55,7 +55,9 @@ foreach phase 0 1 2 3 4 5
   alter vsel$phase dc=$&level
   dc temp 0 70 5
   let delta = v(e5) - v(e1)
-  if (minimum(delta) < 0.02) | (maximum(delta) > 0.06) | (minimum(v(vbp)) < 0.05)
+  * vcm too: gmin stepping can leave res_xhigh_po's voltage coefficient with xrvcm negative and vcm
+  * kilovolts below ground while dVBE and vbp still look right
+  if (minimum(delta) < 0.02) | (maximum(delta) > 0.06) | (minimum(v(vbp)) < 0.05) | (minimum(v(vcm)) < 0.4) | (maximum(v(vcm)) > 1.2)
     echo "Error: false operating point in phase $phase"
   end
   let temps = vector(15) * 5
