@@ -16,9 +16,18 @@ closes the loop through C_int, sn returns to the same voltage, and only the sele
 capacitor that is not selected keeps its bottom plate driven through φ2, so no bottom plate floats when the state
 is frozen. The injections of u (onto sn) and fb (onto ci) enter the integrated charge with opposite signs.
 
-This moved the strobe. It now comes first at the rising edge, while fb and the transfer switch are still closed,
-so the OTA restores the summing node after the kickback, and φ2e (fb) opens about 0.5 µs after the strobe ends.
-The conversion bench prints that wait as ``strobe_to_p2e_us``.
+This moved the strobe. It now comes first at the rising edge, for about 30 ns, while fb and the transfer switch
+are still closed, so the OTA restores vint after the kickback. φ2e (fb) opens about 3.3 µs later, after a
+long delay that is starved on the rising edge only. Then φ2 opens, u closes (φ1e), and only then do the bottom
+plates go back to their sampling nodes, so the OTA holds the summing node in unity gain while they move. At the
+falling edge u opens first, which is the sampling edge, then the hold switch of the capacitor that transfers
+opens and fb closes, and φ2 makes the transfer. The conversion bench prints the wait from the strobe to φ2e as
+``strobe_to_p2e_us``.
+
+The integrator's two sampling edges both refer to vcm, so nothing that disturbs vcm may land near them. The
+comparator therefore takes its reference through about 1 MΩ and 0.2 pF (vcm_cmp), which keeps the kickback
+off vcm, and phase_gen starves its delay ramps from its own diodes, so their edges do not couple into nbias,
+which also biases int_ota.
 
 Failures met
 ------------
@@ -84,23 +93,99 @@ Failures met
        conversion deck, 0 to 45 µs).
      - The dv latch is transparent only in φ1, so after power-up it holds whatever the operating point gave it,
        and the frozen end-of-φ2 state can then turn on Cbe's switch to vss and its hold switch to e5 together.
-     - Not mended yet. The reset cycle at the start of a conversion brings e1 and e5 back within one clock, so
-       the counted cycles are not affected. The dv latch needs a defined state while run is low.
+     - Not mended. Opening the dv latch while run is low was tried, but then dv fell at the end of every
+       conversion, and the frozen φ2 turned a last ΔVBE transfer into a VBE transfer, so vint lost the residue
+       (supply bench at tt, residues of 0.166 V and readings near −0.9 °C). The tt conversion run of the
+       present design shows the same kind of idle state from the sel latches: before the first start e5 sat
+       at 0.39 to 0.47 V, e1 at 0.65 V and vint at the rail, because the latches came up with several units on
+       e1. The reset cycle restores both, so the counted cycles are not affected.
+   * - The whole-circuit 96-cycle conversion read −2.28 °C against the reading of its own node voltages at tt
+       (sign-off run of the previous commit), and −1.83 to −2.48 °C at the other corners.
+     - The charge per cycle was off by about 1 fC. The strobe's kickback had only 0.46 µs to settle before fb
+       opened. The kickback also landed on vcm (2 pF behind 1.4 MΩ, τ about 3 µs), and so did the ramps of
+       phase_gen through nbias, so vcm and nbias differed by 0.3 to 0.6 mV between the two sampling edges. And
+       the bottom plates went back to their sampling nodes while the summing node floated, so the OTA ran to a
+       rail every cycle, with 400 µA spikes.
+     - The phase order and the comparator reference described above. A hand run of the first cycles then
+       showed a charge error of −0.03 fC per cycle against the ideal transfer of the node voltages, where it had
+       been about 1 fC.
+   * - The operating point of the whole circuit landed on a state with the bias off (vcm at 1.797 V and the
+       logic at mid-rail) once ``option bypass=1`` was set (hand runs of the conversion deck).
+     - Device bypass skipped the loads that gmin stepping needs.
+     - The conversion decks do not use bypass.
+   * - With ``set xtrtol=7`` the SR latch after the StrongARM flipped in the middle of a 0.19 µs strobe, and
+       with a 1 µs step cap the six sel latches flipped together when φ1e fell (hand runs, 135 µs).
+     - XSPICE lowers trtol to 1 for the whole circuit when an A device is present. Back at 7, the larger steps
+       let the simulator leave a held state.
+     - trtol stays at 1 and the step cap at 50 ns. The strobe is now about 30 ns long, so the StrongARM rests
+       in precharge for all but a moment of each cycle.
    * - The error bench gave no value at slow_cold and fast_hot: every one of the 40 mismatch samples there
        reported a false operating point (sign-off run of this commit's parent).
      - Newton fails at those corners under mismatch, and the power-up transient that replaces gmin stepping
        (``optran``) leaves the circuit unpowered for the points that follow it, so e1 and e5 read zero.
-     - Not mended yet. At tt the same bench converges directly in all 20 samples.
+     - Not mended yet. Newton fails at most sweep points under mismatch, even 0.01 °C from a converged point,
+       while the nominal circuit converges directly at every point of every phase (hand runs of a slow_cold
+       sample's deck with ``MC_MM_SWITCH`` at 1 and at 0). Without optran, gmin stepping ran fast_hot (3 samples,
+       −0.07 to 0.11 °C), but at slow_cold it printed res_xhigh_po overflow errors
+       (``9.5366e+201, 2 out of range for ^``), which void a run, and at one point it landed on a false state
+       with vcm near −35 kV while ΔVBE and vbp looked right. The bench's check now includes vcm, so such a point
+       is reported. At tt optran gives all 20 samples.
    * - integrator_pm was 49.1° at slow_cold, 0 °C (sign-off run), against 62.5° in the block run with an ideal
        bias.
      - The real bias gives less int_ota current at ss, 0 °C, and in φ2 with vint at 1.0 V the fb switch is
        just below threshold, so its resistance sets the second pole.
-     - Not mended yet: a wider fb switch or more output current in int_ota.
+     - u and fb doubled, to 0.84 and 0.88 µm, then 71.3° at slow_cold, 0 °C
+       (``signoff sim signoff/alstherm_dem.toml stability --corner slow_cold``). fb's width was set for the
+       injection balance from hand runs of the first cycles with u at 0.84 µm: fb at 0.9, 1.0 and 1.1 µm gave
+       −0.016, −0.077 and −0.14 fC a cycle against the ideal transfer, and 0.88 µm gave +0.005 fC after a VBE
+       transfer and −0.012 fC after a ΔVBE transfer.
    * - The reading moved by 0.32 °C at tt and 0.53 °C at slow_cold from 1.62 V to 1.98 V (sign-off run,
        supply bench, 24-cycle conversions), against 0.2 °C. At fast_hot it moved by 0.12 °C.
-     - Not traced yet. Candidates are the supply dependence of the u and fb injections, whose cancellation was
-       tuned at one supply, and of the bias current through the cascodes' finite output resistance.
-     - Not mended yet.
+     - The charge error per cycle of about 1 fC described above, of which the kickback and the coupling into
+       vcm and nbias depend on the supply.
+     - Mended by the same changes. The reading then moved by 0.037 °C at tt, 0.017 °C at slow_cold and
+       0.0065 °C at fast_hot (``signoff sim signoff/alstherm_dem.toml supply --corner X``, one corner at a time).
+
+Whole-circuit conversion
+------------------------
+
+The 96-cycle conversion of the whole circuit, with the controller in d_cosim, gave these figures
+(``signoff sim signoff/alstherm_dem.toml conversion --corner X``, one corner at a time). The conversion error
+compares the reading from the count and the residue with the reading of the mean node voltages that the
+capacitors sampled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count of 96
+     - Reading
+     - Conversion error
+     - Supply current
+     - Strobe to φ2e
+   * - tt, 1.8 V, 25 °C
+     - 49
+     - 25.076 °C
+     - +0.073 °C
+     - 5.54 µA
+     - 2.90 µs
+   * - slow_cold, 1.62 V, 0 °C
+     - 45
+     - 0.157 °C
+     - +0.024 °C
+     - 4.31 µA
+     - 4.02 µs
+   * - fast_hot, 1.98 V, 70 °C
+     - 56
+     - 70.119 °C
+     - +0.147 °C
+     - 8.34 µA
+     - 2.02 µs
+
+At fast_hot the long delay gives the strobe's kickback only 2.0 µs before φ2e opens, against the 3 µs the plan
+asks for, because the starve current rises with temperature. The row is met there, but the delay capacitor should
+grow by half once the corners are closed. The supply current at fast_hot is above 8 µA. The locked row holds it at
+tt only, and the product summary's "under 8 µA from 1.62 to 1.98 V" is not met at 1.98 V and 70 °C.
 
 Rotation order
 --------------
@@ -178,13 +263,24 @@ attempts:
        StrongARM and the latches still flipped in the simulator and μ was off by 3.2e-2. With the settings that
        avoid most flips it took 489 s and μ was off by 1.2e-3. Not adopted.
      - ``benches/modulator.sp`` variants, ``/usr/bin/time -f %U ngspice -b``
-   * - In use: gear, trtol = 2, chgtol = 1e-16, 50 ns step cap
+   * - Before: gear, trtol = 2, chgtol = 1e-16, 50 ns step cap
      - 330 µs (16.5 cycles) took 419 s of CPU alone, about 25 s a cycle, so about 40 CPU-minutes for a
        conversion. In the sign-off run, with six whole-circuit runs side by side on 8 cores, the supply bench's
        68 cycles had taken more than 45 CPU-minutes, so a conversion there costs about an hour.
      - hand run of the conversion deck with ``.tran 50n 330u``, ``/usr/bin/time -f %U ngspice -b``
+   * - 4. ``set xtrtol=7``, ``option klu``
+     - The trtol = 2 of the deck had no effect: with any XSPICE A device in the circuit ngspice lowers trtol
+       to 1. With xtrtol = 7 and KLU the first 135 µs took 88 s of CPU against 213 s, with 3867 accepted time
+       points against 10889, but the SR latch after the StrongARM flipped in the middle of a strobe and, with a
+       1 µs step cap, the sel latches flipped too. Not adopted. KLU alone was kept.
+     - hand runs of the conversion deck with ``.tran 50n 135u``, ``time ngspice -b``
+   * - 5. Phase order without rail excursions, a 30 ns strobe, KLU, reltol = 1e-3 in the whole-circuit decks
+     - 2246 s of CPU, 37 minutes, for the 96-cycle conversion at tt, with about 2100 time points a cycle. With
+       five other whole-circuit runs beside it on 8 cores the same run took 2972 s, and the slow_cold and
+       fast_hot conversions 2827 s and 2765 s. Missed.
+     - ``/usr/bin/time signoff sim signoff/alstherm_dem.toml conversion --corner tt``, the same as ``make cpu``
 
-The cost is set by the 50 ns cap, which keeps the simulator from flipping the StrongARM and the latches between
-steps (about 40,000 time points over 2 ms), and by the 400 or so BSIM4 devices, each load of which takes about
-3 ms. The next step is a comparator that rests in precharge except for a short evaluation pulse, with MIM
-capacitance on every latch node, so that the cap can go.
+Most of the time goes into the edges, not into the 50 ns cap. A hand run of the first 260 µs had 92 accepted
+time points per µs on average, with 100 to 220 points around each of the ten or so events of a cycle and only 20
+per µs between them, and 2130 equations of which each load takes about 3 ms. The cost per cycle is therefore
+set by the number of events, the BSIM4 devices and trtol = 1, which XSPICE imposes.

@@ -38,8 +38,9 @@ each one, the fix that the design carries, and the test or run that now covers i
        the sampling capacitors before they are off.
      - serious
      - The integrator now uses correlated double sampling with its summing node isolated in φ2. The strobe comes
-       first, at the rising edge, while the feedback switch and the transfer switch are still closed, and φ2e
-       opens only after the kickback has settled. sel passes only during φ1 through latches.
+       first, at the rising edge, for about 30 ns, while the feedback switch and the transfer switch are still
+       closed, and φ2e opens 3.3 µs later, once the kickback has settled. The comparator takes vcm through an
+       RC, so its kickback stays off the integrator's reference. sel passes only during φ1 through latches.
      - conversion_tt and conversion rows. The conversion bench prints ``strobe_to_p2e_us`` (end of the strobe to
        φ2e opening) and ``sel_to_phi1_end_us`` (last sel change to the end of φ1).
    * - R4
@@ -80,3 +81,24 @@ each one, the fix that the design carries, and the test or run that now covers i
      - Q1 and Q5 are four units each, placed as cross-coupled quads in a ring of dummies. Eight units each if the
        samples leave less than 0.3 °C of margin.
      - trimmed_error row, 20 mismatch samples at every corner.
+
+A second reading of the plan found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - The trimmed error and the rotation-averaged ratio both bind on the extracted core, but the plan judges
+       them on schematics and gives the drawn core one row of its own. The drawn cells also drop their estimated
+       wire loads, so the whole-circuit runs would see no capacitance on e1, e5 and the sel lines, and slow
+       settling or sel coupling into the emitters in the real layout could pass every row.
+     - serious
+     - When the core is drawn, the error and ratio benches run with their full limits on the extracted core,
+       and the whole-circuit runs use the extracted core, or its extracted loads in the parent deck.
+     - Not built yet: the drawn core and this rule are on the pending list.

@@ -95,9 +95,8 @@ xcps pstarve vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcns nstarve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * from an operating point at tt, 25 C, so Newton starts near the running bias
 .nodeset v(pstarve)=0.85 v(nstarve)=0.57
-* The dv latch powers up in either state, and either is a valid idle state. The operating point
-* can also land on its metastable middle, where Cbe's switches to e5 and to vss both conduct, so
-* it is started low.
+* Newton away from the dv latch's metastable middle, where Cbe's switches to e5 and to vss would
+* both conduct
 .nodeset v(dv)=0 v(dvb)=1.8
 
 * clock buffer
