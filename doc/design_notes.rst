@@ -143,8 +143,9 @@ Failures met
        supply bench, 24-cycle conversions), against 0.2 °C. At fast_hot it moved by 0.12 °C.
      - The charge error per cycle of about 1 fC described above, of which the kickback and the coupling into
        vcm and nbias depend on the supply.
-     - Mended by the same changes. The reading then moved by 0.037 °C at tt, 0.017 °C at slow_cold and
-       0.0065 °C at fast_hot (``signoff sim signoff/alstherm_dem.toml supply --corner X``, one corner at a time).
+     - Mended by the same changes. The reading then moved by 0.015 °C at tt, 0.017 °C at slow_cold and
+       0.0065 °C at fast_hot (clean-clone run of ``.ci/run``, 2799 s, SIGNOFF OPEN). An earlier
+       ``signoff sim`` run at tt had given 0.037 °C.
 
 Whole-circuit conversion
 ------------------------

@@ -25,23 +25,22 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
 
 ## Results
 
-The figures below come from `signoff sim signoff/alstherm_dem.toml BENCH --corner CORNER` runs of this commit's
-circuits, one bench at one corner each, on 8 cores on 2026-12-20, and from the last sign-off run of CI for the rows
-whose circuits did not change since (error, ratio, start-up). Every figure is from schematics, since nothing is
-drawn yet.
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of the commit before this one
+(8 cores, 2026-12-20, SIGNOFF OPEN after 2799 s, with every miss on the pending list), read from its bench logs.
+Every figure is from schematics, since nothing is drawn yet.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
-| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.23 to 0.13 °C | tt, 20 mismatch samples (no value at slow_cold and fast_hot, see pending) |
-| Error before the trim (reported) | none | −0.45 to 0.73 °C | tt, 20 mismatch samples |
+| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.230 to 0.125 °C | tt, 20 mismatch samples (no value at slow_cold and fast_hot, see pending) |
+| Error before the trim (reported) | none | −0.455 to 0.734 °C | tt, 20 mismatch samples |
 | Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0002 | tt, 25 °C, 30 samples |
 | Static current ratio, one phase (reported) | none | 4.949 to 5.050 (mean ± 3σ) | tt, 25 °C, 30 samples |
 | Bias current error 500 µs after the ramp | at most 1 % | 0 % | every corner, 0 and 70 °C, 1.62 V |
 | Bias loop phase margin | at least 60° | 69.9° to 76.1° | every corner, 0 and 70 °C |
 | Integrator phase margin | at least 60° | 71.3° to 101.2° | every corner, 0 and 70 °C |
-| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.0065 to 0.037 °C | every corner, 25 °C, 24-cycle conversions |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.0065 to 0.0168 °C | every corner, 25 °C, 24-cycle conversions |
 | Supply current | at most 8 µA | 5.54 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
-| Supply current at the other corners (reported) | none | 4.31 µA (slow_cold), 8.34 µA (fast_hot, 1.98 V, 70 °C) | 96-cycle conversions |
+| Supply current at the other corners | 8 µA in the product summary, no locked row | 4.31 µA (slow_cold), 8.34 µA (fast_hot, 1.98 V, 70 °C, misses, see pending) | 96-cycle conversions |
 | 96-cycle conversion against its own node voltages | ±0.3 °C | +0.073 °C (reading 25.076 °C) | tt, 25 °C |
 | The same at the other corners | ±0.3 °C | +0.024 °C (slow_cold, 0 °C), +0.147 °C (fast_hot, 70 °C) | |
 | Resolution, agreement, logic bench, flow | | no bench yet | |
@@ -59,8 +58,8 @@ and run the tests, pytest and then the whole sign-off:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim, and
-calls `make test`. The whole run takes about an hour or more on 8 cores today, because each whole-circuit conversion
-costs 37 to 50 CPU-minutes (see the design notes), against the 30 minutes that CI aims at.
+calls `make test`. The whole run took 47 minutes on 8 cores in the run above, because each whole-circuit
+conversion costs 37 to 50 CPU-minutes (see the design notes), against the 30 minutes that CI aims at.
 
 ## Sign-off
 
