@@ -16,8 +16,8 @@ closes the loop through C_int, sn returns to the same voltage, and only the sele
 capacitor that is not selected keeps its bottom plate driven through φ2, so no bottom plate floats when the state
 is frozen. The injections of u (onto sn) and fb (onto ci) enter the integrated charge with opposite signs.
 
-This moved the strobe. It now comes first at the rising edge, for about 30 ns, while fb and the transfer switch
-are still closed, so the OTA restores vint after the kickback. φ2e (fb) opens about 3.3 µs later, after a
+This moved the strobe. It now comes first at the rising edge, for about 16 ns, while fb and the transfer switch
+are still closed, so the OTA restores vint after the kickback. φ2e (fb) opens 2.9 µs after the edge at tt, after a
 long delay that is starved on the rising edge only. Then φ2 opens, u closes (φ1e), and only then do the bottom
 plates go back to their sampling nodes, so the OTA holds the summing node in unity gain while they move. At the
 falling edge u opens first, which is the sampling edge, then the hold switch of the capacitor that transfers
@@ -117,7 +117,7 @@ Failures met
        with a 1 µs step cap the six sel latches flipped together when φ1e fell (hand runs, 135 µs).
      - XSPICE lowers trtol to 1 for the whole circuit when an A device is present. Back at 7, the larger steps
        let the simulator leave a held state.
-     - trtol stays at 1 and the step cap at 50 ns. The strobe is now about 30 ns long, so the StrongARM rests
+     - trtol stays at 1 and the step cap at 50 ns. The strobe is now about 16 ns long, so the StrongARM rests
        in precharge for all but a moment of each cycle.
    * - The error bench gave no value at slow_cold and fast_hot: every one of the 40 mismatch samples there
        reported a false operating point (sign-off run of this commit's parent).
@@ -275,7 +275,7 @@ attempts:
        points against 10889, but the SR latch after the StrongARM flipped in the middle of a strobe and, with a
        1 µs step cap, the sel latches flipped too. Not adopted. KLU alone was kept.
      - hand runs of the conversion deck with ``.tran 50n 135u``, ``time ngspice -b``
-   * - 5. Phase order without rail excursions, a 30 ns strobe, KLU, reltol = 1e-3 in the whole-circuit decks
+   * - 5. Phase order without rail excursions, a 16 ns strobe, KLU, reltol = 1e-3 in the whole-circuit decks
      - 2246 s of CPU, 37 minutes, for the 96-cycle conversion at tt, with about 2100 time points a cycle. With
        five other whole-circuit runs beside it on 8 cores the same run took 2972 s, and the slow_cold and
        fast_hot conversions 2827 s and 2765 s. Missed.

@@ -38,9 +38,10 @@ each one, the fix that the design carries, and the test or run that now covers i
        the sampling capacitors before they are off.
      - serious
      - The integrator now uses correlated double sampling with its summing node isolated in φ2. The strobe comes
-       first, at the rising edge, for about 30 ns, while the feedback switch and the transfer switch are still
-       closed, and φ2e opens 3.3 µs later, once the kickback has settled. The comparator takes vcm through an
-       RC, so its kickback stays off the integrator's reference. sel passes only during φ1 through latches.
+       first, at the rising edge, for about 16 ns, while the feedback switch and the transfer switch are still
+       closed, and φ2e opens 2.9 µs after the edge at tt (2.0 µs at fast_hot), once the kickback has settled.
+       The comparator takes vcm through an RC, so its kickback stays off the integrator's reference. sel passes
+       only during φ1 through latches.
      - conversion_tt and conversion rows. The conversion bench prints ``strobe_to_p2e_us`` (end of the strobe to
        φ2e opening) and ``sel_to_phi1_end_us`` (last sel change to the end of φ1).
    * - R4

@@ -5,7 +5,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends phase_gen_inv
 
-* long-channel inverter into a small MIM load, about 7 ns a stage
+* long-channel inverter into a small MIM load, about 4 ns a stage
 .subckt phase_gen_inv_slow vdd vss a y
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -75,7 +75,7 @@ xrn y ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 * sides (it opens the hold switch of the capacitor that transfers). With run low the integrator
 * stays closed (fb on) in its end-of-phi2 state and the dv latch is held low.
 *
-* clk rises: strobe at once for one short delay; after the long delay (about 3.5 us, so the
+* clk rises: strobe at once for about 16 ns; after the long delay (2.9 us at tt, so the
 * strobe's kickback on vint has settled) fb opens (cl), then p2 opens (k1), then u closes (k2),
 * and only then do the bottom plates return to their sampling nodes (k3), against the OTA held
 * in unity gain.
@@ -103,7 +103,7 @@ xcns nstarve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xck0 vdd vss clk clkb phase_gen_inv
 xck1 vdd vss clkb c0 phase_gen_inv
 
-* strobe = c0 and not cs, about 30 ns: long enough for the StrongARM to resolve, short enough
+* strobe = c0 and not cs, about 16 ns: long enough for the StrongARM to resolve, short enough
 * that it rests in precharge, with the SR latch holding bs, for all but a moment of the cycle
 xds1 vdd vss c0 cs1 phase_gen_inv_slow
 xds2 vdd vss cs1 cs2 phase_gen_inv_slow
