@@ -73,7 +73,7 @@ xrn y ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 
 * Switch states, active high: fb = phi2e, p2 = phi2, p1e = phi1e (u), p2w = phi2 widened on both
 * sides (it opens the hold switch of the capacitor that transfers). With run low the integrator
-* stays closed (fb on) in its end-of-phi2 state and the dv latch is held low.
+* stays closed (fb on) in its end-of-phi2 state, and the dv latch holds.
 *
 * clk rises: strobe at once for about 16 ns; after the long delay (2.9 us at tt, so the
 * strobe's kickback on vint has settled) fb opens (cl), then p2 opens (k1), then u closes (k2),
