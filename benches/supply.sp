@@ -13,7 +13,7 @@ bclk clk_source 0 v = v(clk_unit) * v(vdd)
 rclk clk_source clk 1k
 
 * controller inputs: reset released, starts across the edges at 50 us and 850 us, n_rot = 4, barrel order
-* Two 96-cycle conversions cost about twice the conversion bench's 40 CPU-minutes, so this bench converts
+* Two 96-cycle conversions cost about twice the conversion bench's 37 CPU-minutes, so this bench converts
 * 24 cycles each time. The residue removes the quantisation, and a supply shift of the charge per cycle
 * shows the same in 24 cycles as in 96.
 vrst rst_n 0 pwl(0 0 15u 0 15.01u {vdd})

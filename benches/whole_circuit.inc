@@ -13,9 +13,10 @@ xafe vdd 0 clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 dv vi
 set num_threads=1
 * Gear, with the 50 ns step cap of the .tran line: with the trapezoidal method, or with xtrtol=7
 * (XSPICE otherwise lowers trtol to 1 for the whole circuit), the simulator flipped the StrongARM
-* and the latches between steps. reltol=1e-3 replaces the project's 1e-4 here: at 1e-3 the charge
-* per cycle was within 0.03 fC of the ideal transfer, and the whole circuit costs twice as much at
-* 1e-4. KLU solves the 2100 equations about a quarter faster than Sparse.
+* and the latches between steps. reltol=1e-3 replaces the project's 1e-4 here, the setting under
+* which hand runs of the first cycles put the charge per cycle within 0.02 fC of the ideal transfer.
+* The cost at 1e-4 was not measured for this design. KLU solves the 2100 equations about a quarter
+* faster than Sparse.
 option method=gear chgtol=1e-16 reltol=1e-3 klu
 run
 set wr_vecnames

@@ -185,7 +185,9 @@ capacitors sampled.
 
 At fast_hot the long delay gives the strobe's kickback only 2.0 µs before φ2e opens, against the 3 µs the plan
 asks for, because the starve current rises with temperature. The row is met there, but the delay capacitor should
-grow by half once the corners are closed. The supply current at fast_hot is above 8 µA. The locked row holds it at
+grow by half once the corners are closed. ``benches/modulator.sp``, the modulator's block bench, has not been
+run since phase_gen changed, and its figures in the CPU table below belong to the old phase generator. The
+supply current at fast_hot is above 8 µA. The locked row holds it at
 tt only, and the product summary's "under 8 µA from 1.62 to 1.98 V" is not met at 1.98 V and 70 °C.
 
 Rotation order
