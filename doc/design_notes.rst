@@ -17,8 +17,8 @@ capacitor that is not selected keeps its bottom plate driven through φ2, so no 
 is frozen. The injections of u (onto sn) and fb (onto ci) enter the integrated charge with opposite signs.
 
 This moved the strobe. It now comes first at the rising edge, for about 16 ns, while fb and the transfer switch
-are still closed, so the OTA restores vint after the kickback. φ2e (fb) opens 2.9 µs after the edge at tt, after a
-long delay that is starved on the rising edge only. Then φ2 opens, u closes (φ1e), and only then do the bottom
+are still closed, so the OTA restores vint after the kickback. φ2e (fb) opens 2.9 µs after the edge at tt (both
+figures read from the tt conversion waveform of the clean-clone CI run), after a long delay that is starved on the rising edge only. Then φ2 opens, u closes (φ1e), and only then do the bottom
 plates go back to their sampling nodes, so the OTA holds the summing node in unity gain while they move. At the
 falling edge u opens first, which is the sampling edge, then the hold switch of the capacitor that transfers
 opens and fb closes, and φ2 makes the transfer. The conversion bench prints the wait from the strobe to φ2e as
@@ -151,7 +151,8 @@ Whole-circuit conversion
 ------------------------
 
 The 96-cycle conversion of the whole circuit, with the controller in d_cosim, gave these figures
-(``signoff sim signoff/alstherm_dem.toml conversion --corner X``, one corner at a time). The conversion error
+(``signoff sim signoff/alstherm_dem.toml conversion --corner X``, one corner at a time, and the same figures again
+in the clean-clone run of ``.ci/run``). The conversion error
 compares the reading from the count and the residue with the reading of the mean node voltages that the
 capacitors sampled.
 
@@ -187,8 +188,7 @@ At fast_hot the long delay gives the strobe's kickback only 2.0 µs before φ2e 
 asks for, because the starve current rises with temperature. The row is met there, but the delay capacitor should
 grow by half once the corners are closed. ``benches/modulator.sp``, the modulator's block bench, has not been
 run since phase_gen changed, and its figures in the CPU table below belong to the old phase generator. The
-supply current at fast_hot is above 8 µA. The locked row holds it at
-tt only, and the product summary's "under 8 µA from 1.62 to 1.98 V" is not met at 1.98 V and 70 °C.
+supply current at fast_hot is above 8 µA. The locked row holds it at tt only, and the product summary's "under 8 µA from 1.62 to 1.98 V" is not met at 1.98 V and 70 °C.
 
 Rotation order
 --------------
