@@ -144,7 +144,7 @@ Failures met
      - The charge error per cycle of about 1 fC described above, of which the kickback and the coupling into
        vcm and nbias depend on the supply.
      - Mended by the same changes. The reading then moved by 0.015 °C at tt, 0.017 °C at slow_cold and
-       0.0065 °C at fast_hot (clean-clone run of ``.ci/run``, 2799 s, SIGNOFF OPEN). An earlier
+       0.0065 °C at fast_hot (clean-clone runs of ``.ci/run`` of commits 3778c3b and f13f590, SIGNOFF OPEN). An earlier
        ``signoff sim`` run at tt had given 0.037 °C.
 
 Whole-circuit conversion

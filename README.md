@@ -25,8 +25,9 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of the commit before this one
-(8 cores, 2026-12-20, SIGNOFF OPEN after 2799 s, with every miss on the pending list), read from its bench logs.
+The figures below come from the sign-off runs of `bash .ci/run` on clean clones of commits 3778c3b and f13f590
+(8 cores, 2026-12-20, both SIGNOFF OPEN with every miss on the pending list, after 2799 s and 3302 s), read from
+their bench logs. The two runs gave the same figures.
 Every figure is from schematics, since nothing is drawn yet.
 
 | Row | Limit | Measured | Where |
@@ -58,7 +59,7 @@ and run the tests, pytest and then the whole sign-off:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim, and
-calls `make test`. The whole run took 47 minutes on 8 cores in the run above, because each whole-circuit
+calls `make test`. The whole run took 47 and 55 minutes on 8 cores in the runs above, because each whole-circuit
 conversion costs 37 to 50 CPU-minutes (see the design notes), against the 30 minutes that CI aims at.
 
 ## Sign-off
