@@ -4,7 +4,8 @@
 // holds the integrator in reset for one clock, then runs 6*n_rot cycles and counts the VBE
 // transfers (dv low). Meanwhile sel_in steers one unit source to the small PNP, in barrel order
 // (one step a clock and an extra step between rotations) or, with dem_mode, one step after each
-// dVBE transfer. Any other n_rot ends at once with done, bad_length and a zero count.
+// dVBE transfer. Any other n_rot ends at once with done, bad_length and a zero count. From rst_n
+// until the first start the integrator is held in reset, so vint sits at vcm before any conversion.
 
 module alstherm_ctrl (
     input  logic        clk,
@@ -51,7 +52,7 @@ module alstherm_ctrl (
         if (!rst_n) begin
             state         <= IDLE;
             run           <= 1'b0;
-            int_rst       <= 1'b0;
+            int_rst       <= 1'b1;
             done          <= 1'b0;
             bad_length    <= 1'b0;
             count         <= 12'd0;
@@ -77,7 +78,8 @@ module alstherm_ctrl (
                             last_rotation <= n_rot - 10'd1;
                             step_on_dv    <= dem_mode;
                         end else begin
-                            state <= DONE;
+                            state   <= DONE;
+                            int_rst <= 1'b0;
                         end
                     end
                 end

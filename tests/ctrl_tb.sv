@@ -55,10 +55,10 @@ module ctrl_tb;
     endtask
 
     task automatic check_idle(input string where, input bit want_done, input bit want_bad,
-                              input int want_count);
+                              input int want_count, input bit want_int_rst = 0);
         check({where, " run"}, run, 0);
         check({where, " busy"}, busy, 0);
-        check({where, " int_rst"}, int_rst, 0);
+        check({where, " int_rst"}, int_rst, want_int_rst);
         check({where, " done"}, done, want_done);
         check({where, " bad_length"}, bad_length, want_bad);
         check({where, " count"}, count, want_count);
@@ -195,13 +195,13 @@ module ctrl_tb;
         #(PERIOD / 4);
         rst_n = 1'b0;
         #1;
-        check_idle("rst_n low", 0, 0, 0);
+        check_idle("rst_n low", 0, 0, 0, 1);
         check("rst_n low sel_in", sel_in, 6'b000001);
         repeat (3) @(negedge clk);
-        check_idle("rst_n held", 0, 0, 0);
+        check_idle("rst_n held", 0, 0, 0, 1);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
-        check_idle("after rst_n", 0, 0, 0);
+        check_idle("after rst_n", 0, 0, 0, 1);
     endtask
 
     initial begin
@@ -209,11 +209,11 @@ module ctrl_tb;
         rst_n = 1'b0;
         #1;
         checking_x = 1'b1;
-        check_idle("in reset", 0, 0, 0);
+        check_idle("in reset", 0, 0, 0, 1);
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk);
-        check_idle("after reset", 0, 0, 0);
+        check_idle("after reset", 0, 0, 0, 1);
 
         if (!$value$plusargs("group=%s", group)) group = "all";
         if (group != "all" && group != "lengths" && group != "counting" && group != "barrel" &&

@@ -30,8 +30,16 @@ class Signal:
 
 
 def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=10e-9, dv_delay=20e-9,
-             late_sel=None, idd=5e-6, residue_error=0.0, e1_kick=0.0):
-    """Return (names, table). late_sel = (counted cycle, delay after the start of phi1) moves one sel change late."""
+             late_sel=None, idd=5e-6, residue_error=0.0, e1_kick=0.0, order="barrel", stuck_from=None,
+             extra_sel=None, count_error=0, idle=None, e1_tail=None):
+    """Return (names, table, count).
+
+    late_sel = (counted cycle, delay after the start of phi1) moves one sel change late. stuck_from = c keeps the
+    pointer where it is from counted cycle c on, and extra_sel = (c, unit) raises a second sel line in cycle c.
+    count_error is added to the count that the controller shows. idle = {"e5": volts, "vint": volts} holds those
+    nodes before the start edge. e1_tail = {c: microvolts} lets e1 still move by that much in the last microsecond
+    before cycle c's sampling edge.
+    """
     digital = ["clk", "run", "dv", "strobe", "p1e", "p2e", "p2dv", "p2be", *[f"sel{k}" for k in range(6)],
                *[f"count{k}" for k in range(12)]]
     signals = {name: Signal(0.0) for name in digital}
@@ -40,7 +48,7 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
         signals[name] = Signal(VDD)
     vint = Signal(vint_reset)
     level = vint_reset
-    dv, count = True, 0
+    dv, count, unit = True, 0, 0
     start_edge = lead
     total = start_edge + cycles + 3
     for index in range(total):
@@ -58,7 +66,7 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
         if index == start_edge + cycles + 1:
             signals["run"].step(rise + 5e-9, 0.0)
             for k in range(12):
-                signals[f"count{k}"].step(rise + 5e-9, VDD * ((count >> k) & 1))
+                signals[f"count{k}"].step(rise + 5e-9, VDD * (((count + count_error) >> k) & 1))
         signals["strobe"].step(rise, VDD)
         signals["strobe"].step(rise + STROBE_END, 0.0)
         if not running:
@@ -70,10 +78,18 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
         transfer_name = "p2dv" if dv else "p2be"
         signals[transfer_name].step(rise + P2_FALL, 0.0)
         signals["p1e"].step(rise + P1E_RISE, VDD)
-        unit = (max(counted, 0) + max(counted, 0) // 6) % 6
+        if counted <= 0:
+            unit = 0
+        elif stuck_from is not None and counted >= stuck_from:
+            pass
+        elif order == "dem":
+            unit = (unit + dv) % 6
+        else:
+            unit = (counted + counted // 6) % 6
         delay = sel_delay if late_sel is None or late_sel[0] != counted else late_sel[1]
         for k in range(6):
-            signals[f"sel{k}"].step(rise + P1E_RISE + delay, VDD * (k == unit))
+            extra = extra_sel is not None and extra_sel == (counted, k)
+            signals[f"sel{k}"].step(rise + P1E_RISE + delay, VDD * (k == unit or extra))
         dv = decision
         signals["dv"].step(rise + P1E_RISE + dv_delay, VDD * dv)
         signals["p1e"].step(fall, 0.0)
@@ -92,14 +108,22 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
 
     times = np.union1d(np.linspace(0, total * PERIOD, 20 * total),
                        [moment for signal in [*signals.values(), vint] for moment, _ in signal.points])
-    times = np.union1d(times, [moment + offset for moment in kicks for offset in (-1e-9, 100e-9)])
+    times = np.union1d(times, [moment + offset for moment in kicks for offset in (-1.02e-6, -20e-9, -1e-9, 100e-9)])
     # the sel latches closing at the end of phi1 kick e1 for 100 ns
     kicked = np.zeros_like(times)
     for moment in kicks:
         kicked[(times >= moment) & (times < moment + 100e-9)] = e1_kick
+    # e1 still moving before chosen sampling edges, a straight ramp over the microsecond before them
+    for cycle, microvolts in (e1_tail or {}).items():
+        sampling = (start_edge + 1 + cycle) * PERIOD + PERIOD / 2 - 20e-9
+        ramp = (times > sampling - 1e-6) & (times < sampling + 20e-9)
+        kicked[ramp] += microvolts * 1e-6 * (np.minimum(times[ramp], sampling) - sampling + 1e-6) / 1e-6
     columns = {name: signal.sample(times) for name, signal in signals.items()}
     columns |= {"vint": vint.sample(times), "e1": e1 + kicked, "e5": np.full_like(times, e5),
                 "idd": np.full_like(times, -idd)}
+    before_start = times < start_edge * PERIOD
+    for name, value in (idle or {}).items():
+        columns[name][before_start] = value
     names = ["time", *columns]
     return names, np.column_stack([times, *columns.values()]), count
 

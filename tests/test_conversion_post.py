@@ -119,3 +119,55 @@ def test_nodes_are_read_before_the_kick_at_the_end_of_phi1(tmp_path, fit):
     (result,) = run(tmp_path, fit, e1_kick=-0.6e-3)
     assert result["dvbe_v"] == pytest.approx(0.640 - 0.5986, abs=1e-7)
     assert abs(result["conv_error_c"]) < 0.005
+
+
+def test_count_that_differs_from_the_decisions_fails(tmp_path, fit):
+    with pytest.raises(ValueError, match="counted"):
+        run(tmp_path, fit, count_error=1)
+
+
+def test_stuck_pointer_fails(tmp_path, fit):
+    with pytest.raises(ValueError, match="pointer"):
+        run(tmp_path, fit, stuck_from=40)
+
+
+def test_two_units_on_e1_fail(tmp_path, fit):
+    with pytest.raises(ValueError, match="one-hot"):
+        run(tmp_path, fit, extra_sel=(7, 3))
+
+
+def test_dem_order_is_followed(tmp_path, fit):
+    path = tmp_path / "conversion.txt"
+    ideal_loop.write(path, order="dem")
+    waves = Waveforms(path, conversion_post.NEEDED)
+    (edges,) = conversion_post.conversions(waves, 0.9)
+    assert conversion_post.analyse(waves, edges, 0.9, fit, order="dem")["count"] > 0
+    # the same waveforms break barrel order
+    with pytest.raises(ValueError, match="pointer"):
+        conversion_post.analyse(waves, edges, 0.9, fit, order="barrel")
+
+
+def test_expected_units_of_both_orders():
+    decisions = np.array([1, 0, 1, 1, 0, 0, 1, 1, 1, 1, 1, 1, 1, 0], dtype=bool)
+    assert conversion_post.expected_units(decisions, "barrel").tolist() == [0, 1, 2, 3, 4, 5, 1, 2, 3, 4, 5, 0, 2, 3]
+    assert conversion_post.expected_units(decisions, "dem").tolist() == [0, 1, 1, 2, 3, 3, 3, 4, 5, 0, 1, 2, 3, 4]
+
+
+@pytest.mark.parametrize("tails", [{3: 80.0, 90: 30.0}, {3: 30.0, 90: 80.0}])
+def test_settling_is_the_worst_cycle_in_either_order(tmp_path, fit, tails):
+    (result,) = run(tmp_path, fit, e1_tail=tails)
+    assert result["e1_settle_uv"] == pytest.approx(80.0, rel=0.01)
+    assert result["e5_settle_uv"] == pytest.approx(0.0, abs=0.01)
+    assert result["settling"]["e1"][3] == pytest.approx(tails[3], rel=0.01)
+
+
+@pytest.mark.parametrize("idle", [{"e5": 0.39}, {"e1": 0.62}, {"vint": 1.75}, {"vint": 0.0}])
+def test_idle_state_off_its_running_values_fails(tmp_path, fit, idle):
+    with pytest.raises(ValueError, match="before start"):
+        run(tmp_path, fit, idle=idle)
+
+
+def test_idle_state_is_printed(tmp_path, fit):
+    (result,) = run(tmp_path, fit, idle={"e5": 0.6405})
+    assert result["idle_e5_v"] == pytest.approx(0.6405, abs=1e-6)
+    assert result["idle_vint_v"] == pytest.approx(0.8, abs=1e-6)
