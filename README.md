@@ -23,6 +23,40 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
   +--------------------------------------------------------------------------+
 ```
 
+## Pins
+
+alstherm_afe is the analog macro. Every pin runs from the one supply, and its digital inputs swing from vss to vdd.
+
+| Pin | Direction | Level | What it does |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog and phase-generator supply |
+| vss | supply | 0 V | ground and substrate |
+| clk | input | CMOS | 50 kHz conversion clock; the strobe fires at its rising edge, and its falling edge is the sampling edge |
+| int_rst | input | CMOS | high shorts C_int, so vint returns to vcm |
+| run | input | CMOS | high lets the phases run transfers; low freezes the integrator closed, holding the residue |
+| sel_in[5:0] | input | CMOS, one-hot | unit source that feeds the small PNP in the next cycle; latched during φ1, transparent while run is low |
+| dv | output | CMOS | the latched comparator decision: high means the last transfer was ΔVBE (vint was above vcm) |
+| vint | output | about 0.6 to 1.0 V | integrator output, read at the end of a conversion as the residue |
+| e1, e5 | output | 0.5 to 0.75 V | emitters of the small and the large PNP, brought out for test; load them with no more than a probe |
+
+alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, with an asynchronous active-low reset.
+
+| Pin | Direction | Width | What it does |
+|---|---|---|---|
+| clk | input | 1 | the same 50 kHz clock as the macro |
+| rst_n | input | 1 | low returns to idle with run low and holds the integrator in reset until the first start |
+| start | input | 1 | sampled high at a rising edge starts a conversion; ignored while busy |
+| n_rot | input | 10 | rotations to convert, latched at start; 1 to 682 gives 6·n_rot cycles (682 gives 4092) |
+| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses barrel order |
+| dv | input | 1 | the macro's decision |
+| sel_in | output | 6 | one-hot rotation pointer to the macro |
+| int_rst | output | 1 | integrator reset, high in the first cycle of a conversion and from reset to the first start |
+| run | output | 1 | high for the N + 1 cycles of a conversion |
+| busy | output | 1 | equal to run |
+| done | output | 1 | high from the end of a conversion until the next start |
+| bad_length | output | 1 | with done, n_rot was 0 or above 682 and nothing was converted |
+| count | output | 12 | VBE transfers (cycles with dv low) of the last conversion |
+
 ## Results
 
 The figures below come from the sign-off runs of `bash .ci/run` on clean clones of commits 3778c3b and f13f590
