@@ -8,7 +8,7 @@ COSIM := build/rtl/alstherm_ctrl_cosim.vvp
 GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
 FIT := alstherm/data/fit_typical.json
 
-.PHONY: all rtl test pytest signoff conversion fit gmid rotation-study cpu clean
+.PHONY: all rtl test pytest signoff conversion fit guesses gmid rotation-study cpu clean
 
 all: rtl $(GMID)
 
@@ -41,10 +41,13 @@ conversion: rtl
 
 # A, B and alpha from the error bench at typical, committed with this target as their generator
 fit:
-	mkdir -p build/fit
-	cp benches/spiceinit build/fit/.spiceinit
-	cd build/fit && ngspice -b ../../benches/error.sp > error.log
-	$(PYTHON) -m alstherm.fit build/fit/error_nodes.txt
+	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 0 --out build/fit
+	$(PYTHON) -m alstherm.fit build/fit/spec/error/tt/error_nodes.txt
+
+# starting guesses of the bias and core at each corner, from power-up transients, committed with this
+# target as their generator
+guesses:
+	$(PYTHON) -m alstherm.guesses -j 3
 
 rotation-study: rtl
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py

@@ -20,13 +20,19 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         rows = errors(nodes.read_error_nodes(folder / "error_nodes.txt"), reading.load_fit())
+        beta = nodes.read_error_beta(folder / "error_beta.txt")
+        if sorted(beta) != [row[0] for row in rows]:
+            raise ValueError("error_beta.txt and error_nodes.txt hold different temperatures")
     except (OSError, ValueError) as error:
         print(f"error_post: {error}", file=sys.stderr)
         return 1
     for temp, trimmed, untrimmed in rows:
+        core, bias = beta[temp]
         print(f"* {temp:g} C")
         print(f"trimmed_error_c = {trimmed:.4f}")
         print(f"untrimmed_error_c = {untrimmed:.4f}")
+        print(f"beta_core = {core:.4f}")
+        print(f"beta_bias = {bias:.4f}")
     return 0
 
 

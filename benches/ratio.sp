@@ -3,64 +3,56 @@ alstherm_dem emitter current ratio over the rotation phases
 .include ../spice/ptat_bias.sp
 .include ../spice/unit_array.sp
 .include ../spice/pnp_quad.sp
-.param vdd=1.8
+.include bias_core.inc
+.include guesses.inc
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbp vbpc nbias vcm ptat_bias
 
-* core with the emitter currents through the ammeters
-xunits vdd 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 out1 out5 unit_array
-vout1 out1 e1 0
-vout5 out5 e5 0
-xpnp e1 e5 0 pnp_quad
-
-* rotation pointer, one-hot, set per phase in .control
+* rotation pointer, one-hot, set for each phase in .control
 vsel0 seldrv0 0 {vdd}
 vsel1 seldrv1 0 0
 vsel2 seldrv2 0 0
 vsel3 seldrv3 0 0
 vsel4 seldrv4 0 0
 vsel5 seldrv5 0 0
-rsel0 seldrv0 sel0 1k
-rsel1 seldrv1 sel1 1k
-rsel2 seldrv2 sel2 1k
-rsel3 seldrv3 sel3 1k
-rsel4 seldrv4 sel4 1k
-rsel5 seldrv5 sel5 1k
 
-* modulator input switches and capacitors on the emitters
-xsw1dv e1 vdd c1dv 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw1be e1 vdd c1be 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1dv c1dv 0 sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
-xc1be c1be 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xsw5dv e5 vdd c5dv 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw5be e5 vdd c5be 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5dv c5dv 0 sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
-xc5be c5be 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* nbias mirror of the modulator
-xmirror vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Operating points to 1 uV from the starting guesses only, as in the error bench
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1
-* Operating points to 1 uV: the default reltol leaves e1 and e5 up to 0.6 mV off.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=200
-* Where Newton fails, power up in a 1 ms transient rather than gmin stepping, which can carry a
-* res_xhigh_po segment into overflow or onto a false state.
-optran 1 0 0 1u 1m 100u
 set numdgt=8
-save i(vout1) i(vout5) v(e1) v(e5) v(vbp)
-let level = @vsup[dc]
-let ratio = vector(6)
+optran 1 0 0 0 1u 0
 
+* guesses for this supply and temperature
+let level = @vsup[dc]
+if abs(@vguess_vdd[dc] - level) > 1e-6
+  echo "Error: no starting guesses for a supply of $&level V"
+  quit 1
+end
+alterparam guess_temp = $temp
+reset
+if abs(@vguess_temp[dc] - $temp) > 1e-9
+  echo "Error: the starting guesses are not those of $temp C"
+  quit 1
+end
+
+* The check looks at the bias only. A wrong steering pair must still give a ratio, however far off.
+let ratio = vector(6)
 foreach phase 0 1 2 3 4 5
   foreach k 0 1 2 3 4 5
     alter vsel$k dc=0
   end
   alter vsel$phase dc=$&level
   op
-  if (v(e5) - v(e1) < 0.02) | (v(e5) - v(e1) > 0.06) | (v(vbp) < 0.05)
-    echo "Error: false operating point at phase $phase"
+  if abs(v(vdd) - level) > 1e-6
+    echo "Error: vdd is not the applied $&level V in phase $phase"
+    quit 1
+  end
+  let bias_dvbe = v(xbias.qe5) - v(xbias.qb5) - v(xbias.qe1)
+  if (bias_dvbe < 0.02) | (bias_dvbe > 0.06) | (v(vbp) < 0.05) | (v(vcm) < 0.4) | (v(vcm) > 1.2)
+    echo "Error: false operating point of the bias in phase $phase"
+    quit 1
   end
   let phase_ratio = i(vout5)/i(vout1)
   let ratio[$phase] = phase_ratio

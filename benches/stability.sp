@@ -1,10 +1,11 @@
 alstherm_dem loop stability and headroom
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ptat_bias.sp
-.include ../spice/bipolar_core.sp
+.include ../spice/unit_array.sp
+.include ../spice/pnp_quad.sp
 .include ../spice/int_ota.sp
 .include ../spice/comparator.sp
-.param vdd=1.8
+.include guesses.inc
 
 vsup vdd 0 {vdd}
 vidd_bias vdd vdd_bias 0
@@ -14,8 +15,11 @@ xbias vdd_bias 0 ota_out vbp vbpc nbias vcm ptat_bias
 vprobe ota_out vbp dc 0 ac 0
 iprobe 0 ota_out dc 0 ac 0
 
-* core in phase 0
-xcore vdd 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 e1 e5 bipolar_core
+* core in phase 0, emitter currents through the ammeters
+xunits vdd 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 out1 out5 unit_array
+vout1 out1 e1 0
+vout5 out5 e5 0
+xpnp e1 e5 0 pnp_quad
 rsel0 vdd sel0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
@@ -183,27 +187,48 @@ xcmp_p2l vdd 0 vint_p2l vcm 0 bs_p2l comparator
 vshift_p2l vint_p2l vdc_p2l -0.2
 rdc_p2l vdc_p2l sn_p2l 1e9
 
+* Operating point to 1 uV. gmin stepping stays on here because the integrator copies have no starting
+* guesses; the bias check below catches a false state, and the transient operating point stays off.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
 
 .control
 set num_threads=1
 set numdgt=6
+optran 1 0 0 0 1u 0
+
+* guesses for this supply and temperature
+let level = @vsup[dc]
+if abs(@vguess_vdd[dc] - level) > 1e-6
+  echo "Error: no starting guesses for a supply of $&level V"
+  quit 1
+end
+alterparam guess_temp = $temp
+reset
+if abs(@vguess_temp[dc] - $temp) > 1e-9
+  echo "Error: the starting guesses are not those of $temp C"
+  quit 1
+end
 option method=gear
-* Operating points to 1 uV: the default reltol leaves e1 and e5 up to 0.6 mV off.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=200
 
 * operating point and headroom, VDS - VDSAT in volts
-save v(e1) v(e5) v(vbp) v(vbpc) v(vcm) v(ota_out) i(vprobe) i(vidd_bias)
+save v(vdd) v(e1) v(e5) v(vbp) v(vbpc) v(vcm) v(ota_out) i(vprobe) i(vidd_bias) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5)
 save v(out_p1) v(vint_p1) i(vprobe_p1) v(out_p2h) v(vint_p2h) i(vprobe_p2h) v(out_p2l) v(vint_p2l) i(vprobe_p2l)
 op
-if (v(e5) - v(e1) < 0.02) | (v(e5) - v(e1) > 0.06) | (v(vbp) < 0.05)
+if abs(v(vdd) - level) > 1e-6
+  echo "Error: vdd is not the applied $&level V"
+  quit 1
+end
+let bias_dvbe = v(xbias.qe5) - v(xbias.qb5) - v(xbias.qe1)
+if (bias_dvbe < 0.02) | (bias_dvbe > 0.06) | (v(e5) - v(e1) < 0.02) | (v(e5) - v(e1) > 0.06) | (v(vbp) < 0.05) | (v(vcm) < 0.4) | (v(vcm) > 1.2)
   echo "Error: false operating point"
+  quit 1
 end
 let op_bias_pair_v = abs(@m.xbias.xota.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let op_bias_tail_v = abs(@m.xbias.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
 let op_bias_leg_source_v = abs(@m.xbias.xmu1s3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmu1s3.msky130_fd_pr__pfet_01v8[vdsat])
 let op_bias_leg_cascode_v = abs(@m.xbias.xmu1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmu1c.msky130_fd_pr__pfet_01v8[vdsat])
-let op_unit_source_v = abs(@m.xcore.xunits.xms1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xunits.xms1c.msky130_fd_pr__pfet_01v8[vdsat])
-let op_unit_cascode_v = abs(@m.xcore.xunits.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xunits.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+let op_unit_source_v = abs(@m.xunits.xms1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunits.xms1c.msky130_fd_pr__pfet_01v8[vdsat])
+let op_unit_cascode_v = abs(@m.xunits.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunits.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
 let op_vbp_v = v(vbp)
 let op_vbpc_v = v(vbpc)
 let op_vcm_v = v(vcm)

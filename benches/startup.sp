@@ -3,37 +3,19 @@ alstherm_dem bias start-up after a 10 us supply ramp
 .include ../spice/ptat_bias.sp
 .include ../spice/unit_array.sp
 .include ../spice/pnp_quad.sp
-.param vdd=1.8
+.include bias_core.inc
+.include guesses.inc
 
 * supply, DC value for the operating point and a ramp for the transient
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-xbias vdd 0 vbp vbp vbpc nbias vcm ptat_bias
-
-* core in phase 0, unit currents through the ammeters
-xunits vdd 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 out1 out5 unit_array
-vout1 out1 e1 0
-vout5 out5 e5 0
-xpnp e1 e5 0 pnp_quad
-rsel0 vdd sel0 1k
-rsel1 sel1 0 1k
-rsel2 sel2 0 1k
-rsel3 sel3 0 1k
-rsel4 sel4 0 1k
-rsel5 sel5 0 1k
-
-* modulator input switches and capacitors on the emitters
-xsw1dv e1 vdd c1dv 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw1be e1 vdd c1be 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1dv c1dv 0 sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
-xc1be c1be 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xsw5dv e5 vdd c5dv 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw5be e5 vdd c5be 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5dv c5dv 0 sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
-xc5be c5be 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* one nbias mirror of the modulator
-xmirror vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core in phase 0, sel0 following the supply
+vsel0 seldrv0 0 dc {vdd} pwl(0 0 10u {vdd})
+vsel1 seldrv1 0 0
+vsel2 seldrv2 0 0
+vsel3 seldrv3 0 0
+vsel4 seldrv4 0 0
+vsel5 seldrv5 0 0
 
 * Rb replica at the same corner and temperature
 * A copy of Rb's five segments carries a known current, so Rb is read as V/I. This also follows
@@ -45,16 +27,35 @@ xrep3 rrep2 rrep3 0 sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrep4 rrep3 rrep4 0 sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xrep5 rrep4 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=35
 
+* Reference operating point to 1 uV from the starting guesses only, as in the error bench
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gminsteps=0 srcsteps=0
+
 .control
 set num_threads=1
 set numdgt=10
+optran 1 0 0 0 1u 0
+
+* guesses for this supply and temperature
+let level = @vsup[dc]
+if abs(@vguess_vdd[dc] - level) > 1e-6
+  echo "Error: no starting guesses for a supply of $&level V"
+  quit 1
+end
+alterparam guess_temp = $temp
+reset
+if abs(@vguess_temp[dc] - $temp) > 1e-9
+  echo "Error: the starting guesses are not those of $temp C"
+  quit 1
+end
 option method=gear
-save i(vout1) i(vout5) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5) v(rrep)
+save v(vdd) i(vout1) i(vout5) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5) v(rrep)
 
 * reference from the operating point at full supply
-* Operating point to 1 uV: the default reltol leaves node voltages up to 0.6 mV off.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=200
 op
+if abs(v(vdd) - level) > 1e-6
+  echo "Error: vdd is not the applied $&level V"
+  quit 1
+end
 let i_ref = (i(vout1) + i(vout5))/6
 let dvbe = v(xbias.qe5) - v(xbias.qb5) - v(xbias.qe1)
 let v_rbeta = v(xbias.qb5)

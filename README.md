@@ -89,6 +89,7 @@ that list.
 | `make test` | pytest, then `signoff run signoff/alstherm_dem.toml` |
 | `make conversion` | the whole-circuit conversion at typical |
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
+| `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
 | `make rotation-study` | the rotation-order study of the design review's finding R2 |
 | `make cpu` | CPU time of the whole-circuit conversion at typical |
