@@ -21,7 +21,7 @@ xm6 out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.6 p
 xm7 out nbias_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two I_u
 
 * Miller compensation, 5 pF with about 1 MOhm in series
-xrz o1 cz vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+xrz o1 cz vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 cwire_out out vss 5f

@@ -40,27 +40,18 @@ xmuns1 un_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=
 xmuns2 un_b vbp un_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmuns3 un_c vbp un_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmunc vcm vbpc un_c un_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrvcm vcm nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=195  $ 1.44 MOhm, 5.6 Rb
+xrvcm vcm nbias vss sky130_fd_pr__res_high_po w=0.35 l=1445  $ 1.44 MOhm, 5.6 Rb
 xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 21, the modulator mirrors from it
 
 * cascode gate
-* A fifth of the unit's W/L at half its current puts vbpc about 0.1 V below vbp, which leaves
-* each unit source 0.4 V of VSD.
-xmpc1 pc_1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc2 pc_2 vbpc pc_1 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc3 pc_3 vbpc pc_2 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc4 pc_4 vbpc pc_3 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc5 pc_5 vbpc pc_4 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc6 pc_6 vbpc pc_5 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc7 pc_7 vbpc pc_6 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc8 pc_8 vbpc pc_7 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc9 pc_9 vbpc pc_8 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc10 pc_10 vbpc pc_9 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc11 pc_11 vbpc pc_10 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc12 pc_12 vbpc pc_11 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc13 pc_13 vbpc pc_12 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc14 pc_14 vbpc pc_13 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmpc15 vbpc vbpc pc_14 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* A fifth of the unit's W/L at half its current puts vbpc 0.15 to 0.23 V below vbp, which leaves
+* each unit source 0.4 V of VSD. The diode is 0.84/100 rather than 3.3/300, because the narrow device
+* needs less VSG; the two agree within 7 mV on vbp - vbpc at every corner from 0 to 70 C.
+xmpc1 pc_1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpc2 pc_2 vbpc pc_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpc3 pc_3 vbpc pc_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpc4 pc_4 vbpc pc_3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpc5 vbpc vbpc pc_4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnc vbpc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the nbias diode, I_u/2
 
 * tap lifts, R_L = Rb in res_high_po, so both taps sit 5*dVBE (0.19 to 0.24 V) above the emitters
@@ -86,40 +77,20 @@ xqb1 vss vss qe1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb5 vss qb5 qe5 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * start-up, off once vcm is up
-* The pull-up is a 0.42/192 pfet on vcm, so that it carries only a few nA once the bias runs
-* (its current then flows on through xmsd to vss).
-xmsu1 su_1 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu2 su_2 vcm su_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu3 su_3 vcm su_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu4 su_4 vcm su_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu5 su_5 vcm su_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu6 su_6 vcm su_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu7 su_7 vcm su_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu8 su_8 vcm su_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu9 su_9 vcm su_8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu10 su_10 vcm su_9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu11 su_11 vcm su_10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu12 su_12 vcm su_11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu13 su_13 vcm su_12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu14 su_14 vcm su_13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu15 su_15 vcm su_14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu16 su_16 vcm su_15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu17 su_17 vcm su_16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu18 su_18 vcm su_17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu19 su_19 vcm su_18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu20 su_20 vcm su_19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu21 su_21 vcm su_20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu22 su_22 vcm su_21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu23 su_23 vcm su_22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu24 start vcm su_23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsd1 start vcm sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42/24, releases near a quarter of I_u
-xmsd2 sd_1 vcm sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsd3 sd_2 vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* An inverter on vcm drives start. Its pull-up is a 0.42/96 pfet, so that it carries at most 15 nA
+* once the bias runs (at ff, 1.98 V, 70 C, where vdd - vcm is 1.16 V), and the pull-down is a 0.42/12
+* nfet, which releases near a quarter of I_u. L stays at 16 um or less, because W = 0.42 um with
+* L = 20 um stops BSIM4 at ss.
+xmsu1 su_1 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu2 su_2 vcm su_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu3 su_3 vcm su_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu4 su_4 vcm su_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu5 su_5 vcm su_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu6 start vcm su_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsd start vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The pull-downs are weak on purpose. A hard kick overshoots and the loop then relaxes for hundreds of us.
-xms1a vbp start s1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1b s1_1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms2a vbpc start s2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms2b s2_1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1 vbp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2 vbpc start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cwire_vbp vbp vss 5f
 cwire_vbpc vbpc vss 5f
