@@ -1,4 +1,4 @@
-* bias and core with the modulator's loads, shared by the error and ratio benches and the guess generator
+* bias and core with the modulator's loads, shared by the error, ratio and startup benches and the guess generator
 * The deck supplies vsup and the sel drives vsel0 to vsel5 (on seldrv0 to seldrv5).
 
 xbias vdd 0 vbp vbp vbpc nbias vcm ptat_bias

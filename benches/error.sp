@@ -27,14 +27,15 @@ set wr_singlescale
 * can land on false states, carry res_xhigh_po into overflow, or leave the supply at zero, so a point
 * that does not converge voids the run.
 optran 1 0 0 0 1u 0
-set qcore = q.xpnp.xq5_0.qsky130_fd_pr__pnp_05v5_w3p40l3p40
-set qbias = q.xbias.xqb5.qsky130_fd_pr__pnp_05v5_w3p40l3p40
 
+* guesses for this supply
 let level = @vsup[dc]
 if abs(@vguess_vdd[dc] - level) > 1e-6
   echo "Error: no starting guesses for a supply of $&level V"
   quit 1
 end
+
+* result tables, 15 temperatures of 6 phases, and beta in phase 0
 let table_temp = vector(90)
 let table_phase = vector(90)
 let table_e1 = vector(90)
@@ -42,12 +43,14 @@ let table_e5 = vector(90)
 let beta_temp = vector(15)
 let beta_core = vector(15)
 let beta_bias = vector(15)
+set qcore = q.xpnp.xq5_0.qsky130_fd_pr__pnp_05v5_w3p40l3p40
+set qbias = q.xbias.xqb5.qsky130_fd_pr__pnp_05v5_w3p40l3p40
 let row = 0
 let point = 0
 
-* A fresh operating point at each temperature from the guesses for that temperature. A DC sweep of
-* temperature stopped converging from its own neighbour below 24 C at fast_hot, while each point
-* converges from its own guesses.
+* A fresh operating point at each temperature, from the guesses for that temperature. A DC sweep of
+* temperature stopped converging from its own neighbour below 24 C at fast_hot, even in 0.05 C steps,
+* while each point converges from its own guesses.
 foreach temp_c 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
   alterparam guess_temp = $temp_c
   reset
@@ -87,6 +90,7 @@ foreach temp_c 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
   end
 end
 
+* tables for the post script
 setplot const
 setscale table_temp
 wrdata error_nodes.txt table_phase table_e1 table_e5

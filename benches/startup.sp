@@ -67,7 +67,7 @@ echo "rb $&rb" >> startup_points.txt
 
 * ramp from zero
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
-tran 0.5u 600u
+tran 0.5u 600u uic
 let i_unit = (i(vout1) + i(vout5))/6
 meas tran i_500us find i_unit at=500u
 meas tran i_600us find i_unit at=600u
