@@ -27,7 +27,6 @@ KEPT = ("vbp", "vbpc", "nbias", "vcm", "e1", "e5", "out1", "out5")
 KEPT_UNDER = ("xbias.", "xunits.")
 # phase-dependent logic levels; Newton finds them from the sel drives
 SKIPPED = ("_on", "_off")
-PASSIVES = {"high": "high", "low": "low", "typical": "typical", None: "typical"}
 
 
 class GuessError(Exception):
@@ -44,11 +43,16 @@ def corners(path=LIMITS):
              "temp": float(corner["temp"]), "res": corner.get("res"), "cap": corner.get("cap")} for corner in found]
 
 
+def passives(corner):
+    """The corner's resistor and capacitor corners, typical where it names none."""
+    return corner.get("res") or "typical", corner.get("cap") or "typical"
+
+
 def kit_header(corner):
     """Model includes of the kit for a corner's process, resistors and capacitors."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
     process = corner["process"]
-    res, cap = PASSIVES[corner["res"]], PASSIVES[corner["cap"]]
+    res, cap = passives(corner)
     parameters = {"typical": "nom"}
     files = [f"continuous/parameters_fet_{process}.spice",
              f"continuous/parameters_res_{parameters.get(res, res)}.spice",
@@ -67,6 +71,7 @@ def kit_header(corner):
 
 
 def deck(corner, root=ROOT):
+    """A power-up of the bias and core at the corner's supply and temperature."""
     lines = [f"power-up of the bias and core at {corner['name']}", *kit_header(corner),
              f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
     lines += [f".include {root / name}" for name in (*CELLS, CIRCUIT)]
@@ -178,8 +183,8 @@ def include_text(fits):
              f"* Starting guesses of the bias and core from 1 ms power-up transients at {low} to {high} C, a",
              f"* polynomial of degree {DEGREE} in temperature for each node and each corner's supply:"]
     for corner, _ in fits:
-        lines.append(f"*   {corner['vdd']:g} V: {corner['name']} ({corner['process']}, res {PASSIVES[corner['res']]}, "
-                     f"cap {PASSIVES[corner['cap']]})")
+        res, cap = passives(corner)
+        lines.append(f"*   {corner['vdd']:g} V: {corner['name']} ({corner['process']}, res {res}, cap {cap})")
     lines += ["* A bench sets guess_temp to its own temperature (alterparam, then reset) and reads guess_vdd and",
               "* guess_temp back. guess_vdd is 0 for a supply that has no set.",
               f".param guess_temp={low}",
