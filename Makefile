@@ -7,16 +7,26 @@ RTL := rtl/alstherm_ctrl.sv rtl/alstherm_ctrl_cosim.sv
 COSIM := build/rtl/alstherm_ctrl_cosim.vvp
 GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
 FIT := alstherm/data/fit_typical.json
+LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl test pytest signoff conversion fit gmid rotation-study cpu clean
+.PHONY: all rtl layout test pytest signoff conversion fit gmid rotation-study cpu clean
 
-all: rtl $(GMID)
+all: rtl layout $(GMID)
 
 rtl: $(COSIM)
 
 $(COSIM): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s alstherm_ctrl_cosim -o $@ $(RTL)
+
+# drawn bipolar core, GDS from the Magic script
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@for gds in $(LAYOUT); do test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds not written"; exit 1; }; done
 
 $(GMID):
 	$(PYTHON) -m alstherm.gmid
@@ -25,14 +35,14 @@ gmid:
 	$(PYTHON) -m alstherm.gmid
 
 # the README's test command: unit tests, then the whole sign-off
-test: rtl $(GMID)
+test: rtl layout $(GMID)
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # main job: a 96-cycle conversion of the whole circuit at typical, 25 C
