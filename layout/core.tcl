@@ -33,8 +33,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # via1 and via2 with their landing pads, centred on (x, y)
 proc via1 {x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -99,5 +99,172 @@ pin vss metal1 0 0 $width 1.0
 
 select top cell
 gds write $out/pnp_quad.gds
+
+
+# unit_array
+
+# one layout of each device from the kit's generator, placed below by its centre
+set generated 0
+proc device {type args} {
+    global generated
+    load generator_$generated -silent
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type generated {*}$args
+    set cell [lindex [cellname list children generator_$generated] 0]
+    incr generated
+    return $cell
+}
+
+# Gate contacts only on top for the small devices, so their drains and sources run straight down.
+set source_fet [device pfet_01v8 w 1.65 l 20 nf 1]
+set cascode_fet [device pfet_01v8 w 4 l 2 nf 1 botc 0]
+set switch_fet [device nfet_01v8 w 0.42 l 0.5 nf 1 botc 0]
+set inverter_pfet [device pfet_01v8 w 0.84 l 0.15 nf 1 botc 0]
+set inverter_nfet [device nfet_01v8 w 0.42 l 0.15 nf 1 botc 0]
+load unit_array -silent
+
+# source array: rows of three series devices, dummies in rows 0 and 13
+set column_pitch 21.6
+set row_pitch 3.48
+set order {dummy 0 1 2 3 4 5 5 4 3 2 1 0 dummy}
+set right [expr {2 * $column_pitch + 10.26}]
+for {set r 0} {$r < 14} {incr r} {
+    set y [expr {$r * $row_pitch}]
+    for {set c 0} {$c < 3} {incr c} {
+        place $source_fet source_${r}_$c [expr {$c * $column_pitch}] $y
+    }
+    if {[lindex $order $r] eq "dummy"} {
+        rect metal1 -10.86 [expr {$y - 1.26}] $right [expr {$y + 1.26}]
+        continue
+    }
+    rect metal1 -10.57 [expr {$y - 0.6}] -10.03 [expr {$y + 0.6}]
+    for {set c 0} {$c < 2} {incr c} {
+        set x [expr {$c * $column_pitch}]
+        rect metal1 [expr {$x + 10.03}] [expr {$y - 0.6}] [expr {$x + $column_pitch - 10.03}] [expr {$y + 0.6}]
+    }
+    if {$r < 12} {
+        rect metal1 -9.98 [expr {$y + 1.03}] [expr {2 * $column_pitch + 9.98}] [expr {$y + $row_pitch - 1.03}]
+        via1 $column_pitch [expr {$y + $row_pitch / 2}]
+    }
+}
+
+# vdd rail on the left, tied to the well taps; vbp spine over the middle column
+set top [expr {13 * $row_pitch}]
+rect viali -10.8 -1.5 -10.63 [expr {$top + 1.5}]
+rect metal1 -10.86 -1.5 -10.57 [expr {$top + 1.5}]
+set spine_top [expr {$top + 2.6}]
+rect metal2 [expr {$column_pitch - 0.4}] [expr {1.5 * $row_pitch}] [expr {$column_pitch + 0.4}] $spine_top
+pin vbp metal2 [expr {$column_pitch - 0.4}] [expr {$spine_top - 0.6}] [expr {$column_pitch + 0.4}] $spine_top
+
+# steering lanes, one per unit, right of the source array
+set lane_x 60.3
+# A lane's u_c track crosses the columns of other units, so it runs midway between source rows.
+set lane_pitch [expr {4 * $row_pitch}]
+set lane_y0 [expr {6.2 - 3.5 * $row_pitch}]
+set upper {sel_on 3.0 sel_off 3.6 sel 4.2 vbpc 4.8}
+set lower {u_d -3.2 out1 -3.8 out5 -4.4 sel_off -5.0 sel_on -5.6 u_c -6.2 vdd -6.8 vss -7.4}
+set bus {vbpc 19.8 out1 20.8 out5 21.8 vdd 22.8 vss 23.8}
+set link {sel_off 18.0 sel_on 18.8}
+
+# device, centre, then source, drain and gate nets; a body tie joins the source to the well tap
+set lane_devices [list \
+    $cascode_fet  2.0   u_c u_d vbpc     1.8 1.26 -2.18 2.255 \
+    $switch_fet   6.0   u_d out1 sel_on  0 0.51 -0.365 0.445 \
+    $switch_fet   8.1   u_d out5 sel_off 0 0.51 -0.365 0.445 \
+    $inverter_nfet 10.025 vss sel_off sel 0.875 0.335 -0.365 0.445 \
+    $inverter_nfet 11.775 vss sel_on sel_off 0.875 0.335 -0.365 0.445 \
+    $inverter_pfet 14.4  vdd sel_off sel 0.875 0.335 -0.6 0.675 \
+    $inverter_pfet 16.15 vdd sel_on sel_off 0.875 0.335 -0.6 0.675]
+
+proc track {tracks net} { return [dict get $tracks $net] }
+
+set lane_bottom [expr {$lane_y0 - 7.6}]
+set lane_top [expr {$lane_y0 + 5 * $lane_pitch + 5.0}]
+for {set k 0} {$k < 6} {incr k} {
+    set y0 [expr {$lane_y0 + $k * $lane_pitch}]
+    set reach {}
+    set n 0
+    foreach {cell cx source drain gate tap edge bottom gate_top} $lane_devices {
+        set x [expr {$lane_x + $cx}]
+        place $cell lane_${k}_$n $x $y0
+        incr n
+        set xs [expr {$x - $edge + 0.115}]
+        set xd [expr {$x + $edge - 0.115}]
+
+        if {$tap > 0} {
+            rect metal1 [expr {$x - $tap - 0.06}] [expr {$y0 - 0.33}] $xs [expr {$y0 + 0.03}]
+            rect viali [expr {$x - $tap}] [expr {$y0 - 0.3}] [expr {$x - $tap + 0.17}] $y0
+        }
+        foreach {xt net} [list $xs $source $xd $drain] {
+            set yt [expr {$y0 + [track $lower $net]}]
+            rect metal1 [expr {$xt - 0.115}] $yt [expr {$xt + 0.115}] [expr {$y0 + $bottom}]
+            via1 $xt $yt
+            dict lappend reach $net $xt
+        }
+        set yt [expr {$y0 + [track $upper $gate]}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y0 + $gate_top}] [expr {$x + 0.145}] $yt
+        via1 $x $yt
+        dict lappend reach g_$gate $x
+    }
+
+    # tracks run from their first terminal to their bus, link or column
+    dict lappend reach g_vbpc [expr {$lane_x + [dict get $bus vbpc]}]
+    foreach net {out1 out5 vdd vss} { dict lappend reach $net [expr {$lane_x + [dict get $bus $net]}] }
+    foreach net {sel_off sel_on} {
+        set xl [expr {$lane_x + [dict get $link $net]}]
+        dict lappend reach $net $xl
+        dict lappend reach g_$net $xl
+        via2 $xl [expr {$y0 + [track $lower $net]}]
+        via2 $xl [expr {$y0 + [track $upper $net]}]
+        rect metal3 [expr {$xl - 0.17}] [expr {$y0 + [track $lower $net]}] [expr {$xl + 0.17}] [expr {$y0 + [track $upper $net]}]
+    }
+    set column [expr {55.0 + 0.8 * $k}]
+    dict lappend reach u_c $column
+    set port_end [expr {$lane_x + 25.0}]
+    dict lappend reach g_sel $port_end
+    dict for {net xs} $reach {
+        if {[string match g_* $net]} {
+            set yt [expr {$y0 + [track $upper [string range $net 2 end]]}]
+        } else {
+            set yt [expr {$y0 + [track $lower $net]}]
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$yt - 0.16}] [expr {[lindex $xs end] + 0.25}] [expr {$yt + 0.16}]
+    }
+    pin sel$k metal2 [expr {$port_end - 0.5}] [expr {$y0 + 4.04}] [expr {$port_end + 0.25}] [expr {$y0 + 4.36}]
+    foreach net {vbpc out1 out5 vdd vss} {
+        set table [expr {$net eq "vbpc" ? $upper : $lower}]
+        via2 [expr {$lane_x + [dict get $bus $net]}] [expr {$y0 + [track $table $net]}]
+    }
+
+    # u_c column: both half sources of the unit and the cascode's source
+    set rows [list [expr {1 + $k}] [expr {12 - $k}]]
+    set ys [list [expr {$y0 + [track $lower u_c]}]]
+    foreach r $rows {
+        set y [expr {$r * $row_pitch}]
+        rect metal1 [expr {$right - 0.23}] [expr {$y - 0.16}] [expr {$column + 0.13}] [expr {$y + 0.16}]
+        via1 $column $y
+        lappend ys $y
+    }
+    foreach y $ys { via2 $column $y }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$column - 0.17}] [lindex $ys 0] [expr {$column + 0.17}] [lindex $ys end]
+}
+
+# global buses over the lanes, and vdd from the source rail along the bottom
+set bottom [expr {$lane_bottom - 1.0}]
+dict for {net x} $bus {
+    set x [expr {$lane_x + $x}]
+    set y1 [expr {$net eq "vdd" ? $bottom : $lane_bottom}]
+    rect metal3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $lane_top
+    pin $net metal3 [expr {$x - 0.17}] [expr {$lane_top - 0.6}] [expr {$x + 0.17}] $lane_top
+}
+rect metal1 -10.86 $bottom -10.57 -1.5
+via1 -10.715 $bottom
+via2 [expr {$lane_x + [dict get $bus vdd]}] $bottom
+rect metal2 -10.915 [expr {$bottom - 0.16}] [expr {$lane_x + [dict get $bus vdd] + 0.2}] [expr {$bottom + 0.16}]
+
+select top cell
+gds write $out/unit_array.gds
 
 quit -noprompt
