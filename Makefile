@@ -10,7 +10,7 @@ FIT := alstherm/data/fit_typical.json
 LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout test pytest signoff conversion fit gmid rotation-study cpu clean
+.PHONY: all rtl layout plot test pytest signoff conversion fit gmid rotation-study cpu clean
 
 all: rtl layout $(GMID)
 
@@ -27,6 +27,10 @@ $(LAYOUT) &: layout/core.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@for gds in $(LAYOUT); do test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds not written"; exit 1; }; done
+
+# picture of the drawn core, doc/core_layout.png
+plot: layout
+	klayout -zz -r doc/plot_core.py
 
 $(GMID):
 	$(PYTHON) -m alstherm.gmid

@@ -116,51 +116,65 @@ proc device {type args} {
 }
 
 # Gate contacts only on top for the small devices, so their drains and sources run straight down.
-set source_fet [device pfet_01v8 w 1.65 l 20 nf 1]
+set source_w 3.3
+set source_l 15
+set source_fet [device pfet_01v8 w $source_w l $source_l nf 1]
 set cascode_fet [device pfet_01v8 w 4 l 2 nf 1 botc 0]
 set switch_fet [device nfet_01v8 w 0.42 l 0.5 nf 1 botc 0]
 set inverter_pfet [device pfet_01v8 w 0.84 l 0.15 nf 1 botc 0]
 set inverter_nfet [device nfet_01v8 w 0.42 l 0.15 nf 1 botc 0]
 load unit_array -silent
 
-# source array: rows of three series devices, dummies in rows 0 and 13
-set column_pitch 21.6
-set row_pitch 3.48
+# source array: two series devices a row, the well taps of neighbours abutting, dummy rows at both ends
+set half [expr {$source_l / 2.0}]
+set edge [expr {$half + 0.8}]
+set column_pitch [expr {2 * $edge}]
+set row_pitch [expr {$source_w + 1.83}]
+set strip [expr {$source_w / 2 + 0.205}]
+set rail_x [expr {-$edge + 0.085}]
+set right [expr {$column_pitch + $half + 0.26}]
 set order {dummy 0 1 2 3 4 5 5 4 3 2 1 0 dummy}
-set right [expr {2 * $column_pitch + 10.26}]
+set columns_x 26.0
 for {set r 0} {$r < 14} {incr r} {
     set y [expr {$r * $row_pitch}]
-    for {set c 0} {$c < 3} {incr c} {
-        place $source_fet source_${r}_$c [expr {$c * $column_pitch}] $y
-    }
+    place $source_fet source_${r}_0 0 $y
+    place $source_fet source_${r}_1 $column_pitch $y
     if {[lindex $order $r] eq "dummy"} {
-        rect metal1 -10.86 [expr {$y - 1.26}] $right [expr {$y + 1.26}]
+        rect metal1 [expr {-$edge - 0.06}] [expr {$y - $strip - 0.23}] $right [expr {$y + $strip + 0.23}]
         continue
     }
-    rect metal1 -10.57 [expr {$y - 0.6}] -10.03 [expr {$y + 0.6}]
-    for {set c 0} {$c < 2} {incr c} {
-        set x [expr {$c * $column_pitch}]
-        rect metal1 [expr {$x + 10.03}] [expr {$y - 0.6}] [expr {$x + $column_pitch - 10.03}] [expr {$y + 0.6}]
+
+    # the first half of a unit starts at vdd, the second half takes the midpoint on its left end
+    set k [lindex $order $r]
+    if {$r <= 6} {
+        rect metal1 [expr {$rail_x + 0.145}] [expr {$y - 1.0}] [expr {-$half - 0.03}] [expr {$y + 1.0}]
+    } else {
+        set x [expr {-$half - 0.145}]
+        via1 $x $y
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$columns_x + 0.8 * $k + 0.2}] [expr {$y + 0.16}]
     }
+    rect metal1 [expr {$half + 0.03}] [expr {$y - 1.0}] [expr {$column_pitch - $half - 0.03}] [expr {$y + 1.0}]
     if {$r < 12} {
-        rect metal1 -9.98 [expr {$y + 1.03}] [expr {2 * $column_pitch + 9.98}] [expr {$y + $row_pitch - 1.03}]
-        via1 $column_pitch [expr {$y + $row_pitch / 2}]
+        set plate_y [expr {$y + $row_pitch / 2}]
+        rect metal1 [expr {-$half + 0.02}] [expr {$y + $strip}] [expr {$column_pitch + $half - 0.02}] [expr {$y + $row_pitch - $strip}]
+        via1 $edge $plate_y
+        via2 $edge $plate_y
     }
 }
 
-# vdd rail on the left, tied to the well taps; vbp spine over the middle column
+# vdd rail on the left, tied to the well taps; vbp spine over the middle
 set top [expr {13 * $row_pitch}]
-rect viali -10.8 -1.5 -10.63 [expr {$top + 1.5}]
-rect metal1 -10.86 -1.5 -10.57 [expr {$top + 1.5}]
-set spine_top [expr {$top + 2.6}]
-rect metal2 [expr {$column_pitch - 0.4}] [expr {1.5 * $row_pitch}] [expr {$column_pitch + 0.4}] $spine_top
-pin vbp metal2 [expr {$column_pitch - 0.4}] [expr {$spine_top - 0.6}] [expr {$column_pitch + 0.4}] $spine_top
+rect viali [expr {-$edge}] [expr {0.1 - $row_pitch / 2}] [expr {-$edge + 0.17}] [expr {$top + $row_pitch / 2 - 0.1}]
+rect metal1 [expr {-$edge - 0.06}] [expr {-$row_pitch / 2}] [expr {-$edge + 0.23}] [expr {$top + $row_pitch / 2}]
+set spine_top [expr {$top + $row_pitch}]
+rect metal3 [expr {$edge - 0.2}] [expr {1.5 * $row_pitch}] [expr {$edge + 0.2}] $spine_top
+pin vbp metal3 [expr {$edge - 0.2}] [expr {$spine_top - 0.6}] [expr {$edge + 0.2}] $spine_top
 
 # steering lanes, one per unit, right of the source array
-set lane_x 60.3
+set lane_x [expr {$columns_x + 10.1}]
 # A lane's u_c track crosses the columns of other units, so it runs midway between source rows.
-set lane_pitch [expr {4 * $row_pitch}]
-set lane_y0 [expr {6.2 - 3.5 * $row_pitch}]
+set lane_pitch [expr {3 * $row_pitch}]
+set lane_y0 [expr {6.2 - 1.5 * $row_pitch}]
 set upper {sel_on 3.0 sel_off 3.6 sel 4.2 vbpc 4.8}
 set lower {u_d -3.2 out1 -3.8 out5 -4.4 sel_off -5.0 sel_on -5.6 u_c -6.2 vdd -6.8 vss -7.4}
 set bus {vbpc 19.8 out1 20.8 out5 21.8 vdd 22.8 vss 23.8}
@@ -184,12 +198,12 @@ for {set k 0} {$k < 6} {incr k} {
     set y0 [expr {$lane_y0 + $k * $lane_pitch}]
     set reach {}
     set n 0
-    foreach {cell cx source drain gate tap edge bottom gate_top} $lane_devices {
+    foreach {cell cx source drain gate tap terminal low gate_top} $lane_devices {
         set x [expr {$lane_x + $cx}]
         place $cell lane_${k}_$n $x $y0
         incr n
-        set xs [expr {$x - $edge + 0.115}]
-        set xd [expr {$x + $edge - 0.115}]
+        set xs [expr {$x - $terminal + 0.115}]
+        set xd [expr {$x + $terminal - 0.115}]
 
         if {$tap > 0} {
             rect metal1 [expr {$x - $tap - 0.06}] [expr {$y0 - 0.33}] $xs [expr {$y0 + 0.03}]
@@ -197,7 +211,7 @@ for {set k 0} {$k < 6} {incr k} {
         }
         foreach {xt net} [list $xs $source $xd $drain] {
             set yt [expr {$y0 + [track $lower $net]}]
-            rect metal1 [expr {$xt - 0.115}] $yt [expr {$xt + 0.115}] [expr {$y0 + $bottom}]
+            rect metal1 [expr {$xt - 0.115}] $yt [expr {$xt + 0.115}] [expr {$y0 + $low}]
             via1 $xt $yt
             dict lappend reach $net $xt
         }
@@ -218,7 +232,7 @@ for {set k 0} {$k < 6} {incr k} {
         via2 $xl [expr {$y0 + [track $upper $net]}]
         rect metal3 [expr {$xl - 0.17}] [expr {$y0 + [track $lower $net]}] [expr {$xl + 0.17}] [expr {$y0 + [track $upper $net]}]
     }
-    set column [expr {55.0 + 0.8 * $k}]
+    set column [expr {$columns_x + 0.8 * (6 + $k)}]
     dict lappend reach u_c $column
     set port_end [expr {$lane_x + 25.0}]
     dict lappend reach g_sel $port_end
@@ -237,18 +251,21 @@ for {set k 0} {$k < 6} {incr k} {
         via2 [expr {$lane_x + [dict get $bus $net]}] [expr {$y0 + [track $table $net]}]
     }
 
-    # u_c column: both half sources of the unit and the cascode's source
-    set rows [list [expr {1 + $k}] [expr {12 - $k}]]
-    set ys [list [expr {$y0 + [track $lower u_c]}]]
-    foreach r $rows {
-        set y [expr {$r * $row_pitch}]
-        rect metal1 [expr {$right - 0.23}] [expr {$y - 0.16}] [expr {$column + 0.13}] [expr {$y + 0.16}]
-        via1 $column $y
-        lappend ys $y
-    }
-    foreach y $ys { via2 $column $y }
-    set ys [lsort -real $ys]
-    rect metal3 [expr {$column - 0.17}] [lindex $ys 0] [expr {$column + 0.17}] [lindex $ys end]
+    # columns of the unit: the midpoint joins its two halves, u_c the second half and the cascode
+    set ya [expr {(1 + $k) * $row_pitch}]
+    set yb [expr {(12 - $k) * $row_pitch}]
+    set mid [expr {$columns_x + 0.8 * $k}]
+    rect metal1 [expr {$right - 0.23}] [expr {$ya - 0.16}] [expr {$mid + 0.13}] [expr {$ya + 0.16}]
+    via1 $mid $ya
+    via2 $mid $ya
+    via2 $mid $yb
+    rect metal3 [expr {$mid - 0.17}] $ya [expr {$mid + 0.17}] $yb
+    set yl [expr {$y0 + [track $lower u_c]}]
+    rect metal1 [expr {$right - 0.23}] [expr {$yb - 0.16}] [expr {$column + 0.13}] [expr {$yb + 0.16}]
+    via1 $column $yb
+    via2 $column $yb
+    via2 $column $yl
+    rect metal3 [expr {$column - 0.17}] [expr {min($yb, $yl)}] [expr {$column + 0.17}] [expr {max($yb, $yl)}]
 }
 
 # global buses over the lanes, and vdd from the source rail along the bottom
@@ -259,10 +276,10 @@ dict for {net x} $bus {
     rect metal3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $lane_top
     pin $net metal3 [expr {$x - 0.17}] [expr {$lane_top - 0.6}] [expr {$x + 0.17}] $lane_top
 }
-rect metal1 -10.86 $bottom -10.57 -1.5
-via1 -10.715 $bottom
+rect metal1 [expr {-$edge - 0.06}] $bottom [expr {-$edge + 0.23}] [expr {-$row_pitch / 2}]
+via1 $rail_x $bottom
 via2 [expr {$lane_x + [dict get $bus vdd]}] $bottom
-rect metal2 -10.915 [expr {$bottom - 0.16}] [expr {$lane_x + [dict get $bus vdd] + 0.2}] [expr {$bottom + 0.16}]
+rect metal2 [expr {$rail_x - 0.2}] [expr {$bottom - 0.16}] [expr {$lane_x + [dict get $bus vdd] + 0.2}] [expr {$bottom + 0.16}]
 
 select top cell
 gds write $out/unit_array.gds
