@@ -3,7 +3,7 @@
 drc off
 units internal
 snap internal
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 
 # drawing helpers, in um on Magic's 5 nm grid
@@ -19,9 +19,9 @@ proc hole {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-proc place {cell name x y {orient 0}} {
+proc place {cell name x y} {
     box values [nm $x] [nm $y] [nm $x] [nm $y]
-    getcell $cell $orient child 0 0
+    getcell $cell child 0 0
     identify $name
 }
 
@@ -84,9 +84,9 @@ for {set j 0} {$j < $rows} {incr j} {
 # emitter tracks: e1 joins on the left dummy column, e5 on the right
 foreach j {1 2} {
     set y [expr {$j * $pitch}]
-    set first_b [expr {[lsearch [lindex $quad $j] B] + 1}]
-    set last_a [expr {[lsearch -all [lindex $quad $j] A]}]
-    set last_a [expr {[lindex $last_a end] + 1}]
+    set row [lindex $quad $j]
+    set first_b [expr {[lsearch $row B] + 1}]
+    set last_a [expr {[lindex [lsearch -all $row A] end] + 1}]
     rect metal2 2.0 [expr {$y + 3.55}] [expr {$last_a * $pitch + 4.7}] [expr {$y + 4.25}]
     rect metal2 [expr {$first_b * $pitch + 2.0}] [expr {$y + 2.45}] [expr {5 * $pitch + 4.7}] [expr {$y + 3.15}]
 }
@@ -134,6 +134,8 @@ set strip [expr {$source_w / 2 + 0.205}]
 set rail_x [expr {-$edge + 0.085}]
 set right [expr {$column_pitch + $half + 0.26}]
 set order {dummy 0 1 2 3 4 5 5 4 3 2 1 0 dummy}
+
+# vertical metal3 of each unit from x = 26: six midpoint columns, then six u_c columns
 set columns_x 26.0
 for {set r 0} {$r < 14} {incr r} {
     set y [expr {$r * $row_pitch}]
@@ -180,7 +182,9 @@ set lower {u_d -3.2 out1 -3.8 out5 -4.4 sel_off -5.0 sel_on -5.6 u_c -6.2 vdd -6
 set bus {vbpc 19.8 out1 20.8 out5 21.8 vdd 22.8 vss 23.8}
 set link {sel_off 18.0 sel_on 18.8}
 
-# device, centre, then source, drain and gate nets; a body tie joins the source to the well tap
+# Each device: its cell, centre x, source, drain and gate nets, then the x of its well tap (0 for
+# none), the x of its source and drain metal, the bottom of that metal and the top of the gate
+# contact, all from its centre. The source is tied to the well tap beside it.
 set lane_devices [list \
     $cascode_fet  2.0   u_c u_d vbpc     1.8 1.26 -2.18 2.255 \
     $switch_fet   6.0   u_d out1 sel_on  0 0.51 -0.365 0.445 \
