@@ -44,4 +44,5 @@ for (layer, datatype), color, pattern in layers:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 700)
+box = top.dbbox()
+view.save_image(png, 1200, int(1200 * box.height() / box.width()) + 20)
