@@ -16,6 +16,13 @@ vsel3 seldrv3 0 0
 vsel4 seldrv4 0 0
 vsel5 seldrv5 0 0
 
+* beta replica, one Q5 unit at the core's density: extraction renumbers pnp_quad's devices, so the
+* core's own beta can't be read by name
+fbeta 0 erep vout5 0.25
+xqrep crep brep erep sky130_fd_pr__pnp_05v5_W3p40L3p40
+vcrep crep 0 0
+vbrep brep 0 0
+
 * Operating points to 1 uV (the default reltol leaves e1 and e5 up to 0.6 mV off), from the starting
 * guesses only. These are netlist options because reset drops those set in .control.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gminsteps=0 srcsteps=0
@@ -43,7 +50,6 @@ let table_e5 = vector(90)
 let beta_temp = vector(15)
 let beta_core = vector(15)
 let beta_bias = vector(15)
-set qcore = q.xpnp.xq5_0.qsky130_fd_pr__pnp_05v5_w3p40l3p40
 set qbias = q.xbias.xqb5.qsky130_fd_pr__pnp_05v5_w3p40l3p40
 let row = 0
 let point = 0
@@ -82,7 +88,7 @@ foreach temp_c 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
     let row = row + 1
     if $phase = 0
       let beta_temp[point] = $temp_c
-      let beta_core[point] = @{$qcore}[ic] / @{$qcore}[ib]
+      let beta_core[point] = i(vcrep) / i(vbrep)
       let beta_bias[point] = @{$qbias}[ic] / @{$qbias}[ib]
       let point = point + 1
     end

@@ -211,7 +211,7 @@ end
 option method=gear
 
 * operating point and headroom, VDS - VDSAT in volts
-save v(vdd) v(e1) v(e5) v(vbp) v(vbpc) v(vcm) v(ota_out) i(vprobe) i(vidd_bias) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5)
+save v(vdd) v(e1) v(e5) v(vbp) v(vbpc) v(vcm) v(xunits.u1_b) v(xunits.u1_c) v(xunits.u1_d) v(ota_out) i(vprobe) i(vidd_bias) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5)
 save v(out_p1) v(vint_p1) i(vprobe_p1) v(out_p2h) v(vint_p2h) i(vprobe_p2h) v(out_p2l) v(vint_p2l) i(vprobe_p2l)
 op
 if abs(v(vdd) - level) > 1e-6
@@ -227,8 +227,10 @@ let op_bias_pair_v = abs(@m.xbias.xota.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(
 let op_bias_tail_v = abs(@m.xbias.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
 let op_bias_leg_source_v = abs(@m.xbias.xmu1s3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmu1s3.msky130_fd_pr__pfet_01v8[vdsat])
 let op_bias_leg_cascode_v = abs(@m.xbias.xmu1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmu1c.msky130_fd_pr__pfet_01v8[vdsat])
-let op_unit_source_v = abs(@m.xunits.xms1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunits.xms1c.msky130_fd_pr__pfet_01v8[vdsat])
-let op_unit_cascode_v = abs(@m.xunits.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunits.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+* The drawn core's devices are renumbered by extraction, so its margins come from node voltages, less
+* the VDSAT of the bias leg's device that shares the gate and the current.
+let op_unit_source_v = v(xunits.u1_b) - v(xunits.u1_c) - abs(@m.xbias.xmu1s3.msky130_fd_pr__pfet_01v8[vdsat])
+let op_unit_cascode_v = v(xunits.u1_c) - v(xunits.u1_d) - abs(@m.xbias.xmu1c.msky130_fd_pr__pfet_01v8[vdsat])
 let op_vbp_v = v(vbp)
 let op_vbpc_v = v(vbpc)
 let op_vcm_v = v(vcm)

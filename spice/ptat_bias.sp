@@ -7,7 +7,7 @@
 xota vdd vss tap1 tap5 ota_out nbias bias_ota
 
 * I_u leg
-xmu1s1 u1_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ three 3.3/20 in series, gm/ID 6.4, the same unit as unit_array
+xmu1s1 u1_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ three 3.3/20 in series, gm/ID 6.4, the W/L and gate area of a unit_array source
 xmu1s2 u1_b vbp u1_a vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmu1s3 u1_c vbp u1_b vdd sky130_fd_pr__pfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmu1c tap1 vbpc u1_c u1_c sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 17, body on source
