@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alstherm_dem.toml
+CORE_CONFIG := signoff/alstherm_core.toml
 RTL := rtl/alstherm_ctrl.sv rtl/alstherm_ctrl_cosim.sv
 COSIM := build/rtl/alstherm_ctrl_cosim.vvp
 GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
@@ -41,20 +42,22 @@ gmid:
 # the README's test command: unit tests, then the whole sign-off
 test: rtl layout $(GMID)
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # main job: a 96-cycle conversion of the whole circuit at typical, 25 C
-conversion: rtl
+conversion: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # A, B and alpha from the error bench at typical, committed with this target as their generator
-fit:
+fit: layout
 	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 0 --out build/fit
 	$(PYTHON) -m alstherm.fit build/fit/spec/error/tt/error_nodes.txt
 
@@ -67,7 +70,7 @@ rotation-study: rtl
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
 
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
-cpu: rtl
+cpu: rtl layout
 	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 clean:

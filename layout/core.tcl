@@ -31,6 +31,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# a net name on a layer at (x, y), not a port
+proc name {net layer x y} {
+    box values [nm $x] [nm $y] [nm $x] [nm $y]
+    label $net c $layer
+}
+
 # via1 and via2 with their landing pads, centred on (x, y)
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -270,6 +276,15 @@ for {set k 0} {$k < 6} {incr k} {
     via2 $column $yb
     via2 $column $yl
     rect metal3 [expr {$column - 0.17}] [expr {min($yb, $yl)}] [expr {$column + 0.17}] [expr {max($yb, $yl)}]
+
+    # Inner nets carry the schematic's names, so they keep them in an extraction that LVS can't pair
+    # by name (two units wired alike), and the benches' starting guesses still find them.
+    set between [expr {$column_pitch / 2}]
+    name u${k}_a metal1 $between $ya
+    name u${k}_b metal1 $between $yb
+    name u${k}_m metal3 $mid [expr {($ya + $yb) / 2}]
+    name u${k}_c metal3 $column $yb
+    name u${k}_d metal2 [expr {$lane_x + 3.145}] [expr {$y0 + [track $lower u_d]}]
 }
 
 # global buses over the lanes, and vdd from the source rail along the bottom
