@@ -52,9 +52,10 @@ signoff: rtl layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-# main job: a 96-cycle conversion of the whole circuit at typical, 25 C
+# main job: a 96-cycle conversion of the whole circuit at typical, 25 C, with a progress line every 24 cycles
 conversion: rtl layout
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	$(PYTHON) -m alstherm.progress --watch 'build/signoff/alstherm_dem.sim.conversion/spec/conversion/*/run.log' \
+		-- $(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # A, B and alpha from the error bench at typical, committed with this target as their generator
 fit: layout

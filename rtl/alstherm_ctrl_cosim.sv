@@ -31,4 +31,17 @@ module alstherm_ctrl_cosim (
         .count
     );
 
+    // progress lines in the simulator's log, for long transistor runs
+    int cycles;
+    always @(posedge clk) begin
+        if (run) begin
+            cycles <= cycles + 1;
+            if (cycles % 24 == 0)
+                $display("progress: cycle %0d of the conversion at %0t ns", cycles, $time);
+        end else if (cycles != 0) begin
+            $display("progress: conversion done after %0d cycles, count %0d", cycles, count);
+            cycles <= 0;
+        end
+    end
+
 endmodule
