@@ -2,7 +2,7 @@ alstherm_dem loop stability and headroom
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ptat_bias.sp
 .include ../spice/bipolar_core.sp
-.include ../spice/int_ota.sp
+.include ../spice/sc_integrator.sp
 .include ../spice/comparator.sp
 .param vdd=1.8
 
@@ -38,151 +38,49 @@ xmirror vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 
-* integrator OTA in its three feedback configurations, each a copy of the integrator's capacitors
-* and switches held static around int_ota, on the bias above: p1 samples (unity gain through u),
-* p2h and p2l transfer through C_int with vint held 0.2 V above and below vcm by a 1 GOhm DC path
+* Integrator in its three feedback configurations, each a copy of sc_integrator with its switches held,
+* on the bias above, and the loop broken between the OTA's output and vint for Tian's probe: p1 samples
+* (unity gain through u), p2h and p2l transfer through C_int with vint held 0.2 V above and below vcm by a
+* 1 GOhm DC path to the summing node. Each carries the comparator and the estimated wiring of vint.
 ve1 e1s 0 0.5986
 ve5 e5s 0 0.640
 
 * p1
-xota_p1 vdd 0 vcm sn_p1 out_p1 nbias int_ota
+xint_p1 vdd 0 e1_p1 e5_p1 vcm nbias out_p1 vint_p1 sn_p1 ci_p1 vdd 0 vdd 0 vdd 0 0 sc_integrator
 vprobe_p1 vint_p1 out_p1 dc 0 ac 0
 iprobe_p1 0 vint_p1 dc 0 ac 0
-xcdv0_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv1_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv2_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv3_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv4_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv5_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv6_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv7_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv8_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv9_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv10_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv11_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv12_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv13_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv14_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv15_p1 sn_p1 bdv_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcbe_p1 sn_p1 bbe_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint0_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint1_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint2_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint3_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint4_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint5_p1 sn_p1 ci_p1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsdv1_p1 bdv_p1 vdd e1_p1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdv5_p1 bdv_p1 0 e5_p1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbe5_p1 bbe_p1 vdd e5_p1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsbes_p1 bbe_p1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p1 sn_p1 vdd vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsfb_p1 ci_p1 0 vint_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
-xsrst_p1 sn_p1 0 ci_p1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw_sn_p1 sn_p1 0 10f
-cw_ci_p1 ci_p1 0 5f
+xcmp_p1 vdd 0 vint_p1 ci_p1 0 oa_p1 ob_p1 comparator
 cw_vint_p1 vint_p1 0 10f
-cw_bdv_p1 bdv_p1 0 20f
-cw_bbe_p1 bbe_p1 0 3f
 re1_p1 e1s e1_p1 190k
 re5_p1 e5s e5_p1 40k
 ce1_p1 e1_p1 0 0.5p
 ce5_p1 e5_p1 0 0.5p
-xcmp_p1 vdd 0 vint_p1 vcm 0 bs_p1 comparator
 
 * p2h
-xota_p2h vdd 0 vcm sn_p2h out_p2h nbias int_ota
+xint_p2h vdd 0 e1_p2h e5_p2h vcm nbias out_p2h vint_p2h sn_p2h ci_p2h 0 vdd vdd 0 0 vdd 0 sc_integrator
 vprobe_p2h vint_p2h out_p2h dc 0 ac 0
 iprobe_p2h 0 vint_p2h dc 0 ac 0
-xcdv0_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv1_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv2_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv3_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv4_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv5_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv6_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv7_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv8_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv9_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv10_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv11_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv12_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv13_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv14_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv15_p2h sn_p2h bdv_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcbe_p2h sn_p2h bbe_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint0_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint1_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint2_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint3_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint4_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint5_p2h sn_p2h ci_p2h sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsdv1_p2h bdv_p2h 0 e1_p2h 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdv5_p2h bdv_p2h vdd e5_p2h 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbe5_p2h bbe_p2h vdd e5_p2h 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsbes_p2h bbe_p2h 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p2h sn_p2h 0 vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsfb_p2h ci_p2h vdd vint_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
-xsrst_p2h sn_p2h 0 ci_p2h 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw_sn_p2h sn_p2h 0 10f
-cw_ci_p2h ci_p2h 0 5f
+xcmp_p2h vdd 0 vint_p2h ci_p2h 0 oa_p2h ob_p2h comparator
 cw_vint_p2h vint_p2h 0 10f
-cw_bdv_p2h bdv_p2h 0 20f
-cw_bbe_p2h bbe_p2h 0 3f
 re1_p2h e1s e1_p2h 190k
 re5_p2h e5s e5_p2h 40k
 ce1_p2h e1_p2h 0 0.5p
 ce5_p2h e5_p2h 0 0.5p
-xcmp_p2h vdd 0 vint_p2h vcm 0 bs_p2h comparator
 vshift_p2h vint_p2h vdc_p2h 0.2
 rdc_p2h vdc_p2h sn_p2h 1e9
 
 * p2l
-xota_p2l vdd 0 vcm sn_p2l out_p2l nbias int_ota
+xint_p2l vdd 0 e1_p2l e5_p2l vcm nbias out_p2l vint_p2l sn_p2l ci_p2l 0 vdd vdd 0 0 vdd 0 sc_integrator
 vprobe_p2l vint_p2l out_p2l dc 0 ac 0
 iprobe_p2l 0 vint_p2l dc 0 ac 0
-xcdv0_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv1_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv2_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv3_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv4_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv5_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv6_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv7_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv8_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv9_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv10_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv11_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv12_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv13_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv14_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv15_p2l sn_p2l bdv_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcbe_p2l sn_p2l bbe_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint0_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint1_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint2_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint3_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint4_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint5_p2l sn_p2l ci_p2l sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsdv1_p2l bdv_p2l vdd e1_p2l 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdv5_p2l bdv_p2l 0 e5_p2l 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbe5_p2l bbe_p2l vdd e5_p2l 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsbes_p2l bbe_p2l 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p2l sn_p2l 0 vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsfb_p2l ci_p2l vdd vint_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
-xsrst_p2l sn_p2l 0 ci_p2l 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw_sn_p2l sn_p2l 0 10f
-cw_ci_p2l ci_p2l 0 5f
+xcmp_p2l vdd 0 vint_p2l ci_p2l 0 oa_p2l ob_p2l comparator
 cw_vint_p2l vint_p2l 0 10f
-cw_bdv_p2l bdv_p2l 0 20f
-cw_bbe_p2l bbe_p2l 0 3f
 re1_p2l e1s e1_p2l 190k
 re5_p2l e5s e5_p2l 40k
 ce1_p2l e1_p2l 0 0.5p
 ce5_p2l e5_p2l 0 0.5p
-xcmp_p2l vdd 0 vint_p2l vcm 0 bs_p2l comparator
 vshift_p2l vint_p2l vdc_p2l -0.2
 rdc_p2l vdc_p2l sn_p2l 1e9
-
 
 .control
 set num_threads=1
@@ -212,21 +110,21 @@ let op_e5_v = v(e5)
 let op_bias_idd_ua = i(vidd_bias)*1e6
 print op_bias_pair_v op_bias_tail_v op_bias_leg_source_v op_bias_leg_cascode_v op_unit_source_v op_unit_cascode_v
 print op_vbp_v op_vbpc_v op_vcm_v op_e1_v op_e5_v op_bias_idd_ua
-let op_srcr_p2h = @m.xota_p2h.xsrcr.msky130_fd_pr__pfet_01v8[vds] - @m.xota_p2h.xsrcr.msky130_fd_pr__pfet_01v8[vdsat]
+let op_srcr_p2h = @m.xint_p2h.xota.xsrcr.msky130_fd_pr__pfet_01v8[vds] - @m.xint_p2h.xota.xsrcr.msky130_fd_pr__pfet_01v8[vdsat]
 echo op_int_ota_srcr_margin_high_v = $&op_srcr_p2h
-let op_cpr_p2h = @m.xota_p2h.xcpr.msky130_fd_pr__pfet_01v8[vds] - @m.xota_p2h.xcpr.msky130_fd_pr__pfet_01v8[vdsat]
+let op_cpr_p2h = @m.xint_p2h.xota.xcpr.msky130_fd_pr__pfet_01v8[vds] - @m.xint_p2h.xota.xcpr.msky130_fd_pr__pfet_01v8[vdsat]
 echo op_int_ota_cpr_margin_high_v = $&op_cpr_p2h
-let op_cnr_p2l = @m.xota_p2l.xcnr.msky130_fd_pr__nfet_01v8[vds] - @m.xota_p2l.xcnr.msky130_fd_pr__nfet_01v8[vdsat]
+let op_cnr_p2l = @m.xint_p2l.xota.xcnr.msky130_fd_pr__nfet_01v8[vds] - @m.xint_p2l.xota.xcnr.msky130_fd_pr__nfet_01v8[vdsat]
 echo op_int_ota_cnr_margin_low_v = $&op_cnr_p2l
-let op_mnr_p2l = @m.xota_p2l.xmnr.msky130_fd_pr__nfet_01v8[vds] - @m.xota_p2l.xmnr.msky130_fd_pr__nfet_01v8[vdsat]
+let op_mnr_p2l = @m.xint_p2l.xota.xmnr.msky130_fd_pr__nfet_01v8[vds] - @m.xint_p2l.xota.xmnr.msky130_fd_pr__nfet_01v8[vdsat]
 echo op_int_ota_mnr_margin_low_v = $&op_mnr_p2l
 let op_vint_p1_v = v(vint_p1)
 let op_vint_p2h_v = v(vint_p2h)
 let op_vint_p2l_v = v(vint_p2l)
 print op_vint_p1_v op_vint_p2h_v op_vint_p2l_v
-let op_xsu_vov = @m.xsu_p1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xsu_p1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let op_xsu_vov = @m.xint_p1.xsu.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xint_p1.xsu.msky130_fd_pr__nfet_01v8_lvt[vth]
 echo op_u_switch_vov_v = $&op_xsu_vov
-let op_xsfb_vov = @m.xsfb_p2h.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xsfb_p2h.msky130_fd_pr__nfet_01v8_lvt[vth]
+let op_xsfb_vov = @m.xint_p2h.xsfb.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xint_p2h.xsfb.msky130_fd_pr__nfet_01v8_lvt[vth]
 echo op_fb_switch_vov_v = $&op_xsfb_vov
 
 * Tian's probe: voltage injection, then current injection

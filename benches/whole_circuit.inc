@@ -11,14 +11,19 @@ xafe vdd 0 clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 dv vi
 
 .control
 set num_threads=1
-* Gear, with the 50 ns step cap of the .tran line: with the trapezoidal method, or with xtrtol=7
-* (XSPICE otherwise lowers trtol to 1 for the whole circuit), the simulator flipped the StrongARM
-* and the latches between steps. reltol=1e-3 replaces the project's 1e-4 here, the setting under
-* which hand runs of the first cycles put the charge per cycle within 0.02 fC of the ideal transfer.
-* The cost at 1e-4 was not measured for this design. KLU solves the 2100 equations about a quarter
-* faster than Sparse.
-option method=gear chgtol=1e-16 reltol=1e-3 klu
+* Every phase edge follows a clock edge, which is a breakpoint, so trtol 7 (which XSPICE would lower to
+* 1) and the default chgtol hold: over 24 cycles the bits matched a run with trtol 1, chgtol 1e-16 and a
+* 50 ns step cap, and vint agreed within 0.3 mV at every capture. reltol=1e-3 replaces the project's
+* 1e-4 here. KLU solves the equations about a quarter faster.
+set xtrtol=7
+option method=gear reltol=1e-3 klu
 run
+
+* idle state before the first start
+meas tran idle_e1_v find v(e1) at=$&idle_time
+meas tran idle_e5_v find v(e5) at=$&idle_time
+meas tran idle_vint_v find v(vint) at=$&idle_time
+
 set wr_vecnames
 set wr_singlescale
 let strobe = v(xafe.strobe)

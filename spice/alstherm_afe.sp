@@ -14,16 +14,16 @@ xbias vdd vss vbp vbp vbpc nbias vcm ptat_bias
 xcore vdd vss vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 e1 e5 bipolar_core
 
 * modulator
-xint vdd vss e1 e5 vcm nbias vint g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst sc_integrator
-* The comparator's reference is vcm through an RC, so its kickback, which returns at the end of
-* each strobe, stays on vcm_cmp and does not reach vcm, which both sampling edges of the
-* integrator refer to. Its offset only shifts vint's band, which a first-order loop ignores.
-xrcmp vcm vcm_cmp vss sky130_fd_pr__res_xhigh_po w=0.35 l=135  $ about 1 MOhm
-xccmp vcm_cmp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, tau about 0.2 us
-xcmp vdd vss vint vcm_cmp strobe bs comparator
-.nodeset v(vcm_cmp)=0.82
-xphase vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 bs nbias
+xint vdd vss e1 e5 vcm nbias vint vint sn ci g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst sc_integrator
+xcmp vdd vss vint ci strobe oa ob comparator
+xphase vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 oa ob
 + strobe sel0 sel1 sel2 sel3 sel4 sel5 dv g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst phase_gen
+
+* vcm decoupling, 2 pF
+xcvcm0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * estimated wiring between blocks
 cwire_e1 e1 vss 20f

@@ -26,7 +26,4 @@ xcc cz out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 cwire_out out vss 5f
 
-* initial guess at tt, 25 C, 1.8 V, as in ptat_bias
-.nodeset v(cz)=0.8429 v(d2)=0.8538 v(o1)=0.8429 v(tail)=0.2965
-
 .ends bias_ota

@@ -125,22 +125,4 @@ cwire_vbp vbp vss 5f
 cwire_vbpc vbpc vss 5f
 cwire_nbias nbias vss 5f
 
-* Initial guess of the started bias at tt, 25 C, 1.8 V, from a converged operating point. Without it
-* Newton starts far off, and res_xhigh_po's voltage coefficient can overflow during gmin stepping.
-.nodeset v(vbp)=0.46 v(vbpc)=0.31 v(nbias)=0.57 v(vcm)=0.82
-.nodeset v(pc_1)=1.7871 v(pc_2)=1.7736 v(pc_3)=1.7596 v(pc_4)=1.7450 v(pc_5)=1.7296 v(pc_6)=1.7133
-.nodeset v(pc_7)=1.6960 v(pc_8)=1.6775 v(pc_9)=1.6575 v(pc_10)=1.6355 v(pc_11)=1.6107 v(pc_12)=1.5821
-.nodeset v(pc_13)=1.5469 v(pc_14)=1.4982 v(qb5)=0.0030 v(qe1)=0.6339 v(qe5)=0.6790 v(rb_1)=0.6700
-.nodeset v(rb_2)=0.6610 v(rb_3)=0.6519 v(rb_4)=0.6429 v(rbtop)=0.6790
-.nodeset v(rl1_1)=0.8596 v(rl1_2)=0.8145 v(rl1_3)=0.7694 v(rl1_4)=0.7243
-.nodeset v(s1_1)=0.0057 v(s2_1)=0.0057 v(sd_1)=0.0006 v(sd_2)=0.0003
-.nodeset v(start)=0.0009 v(su_1)=1.7971 v(su_2)=1.7942 v(su_3)=1.7911 v(su_4)=1.7879 v(su_5)=1.7846
-.nodeset v(su_6)=1.7812 v(su_7)=1.7776 v(su_8)=1.7739 v(su_9)=1.7699 v(su_10)=1.7658 v(su_11)=1.7615
-.nodeset v(su_12)=1.7568 v(su_13)=1.7519 v(su_14)=1.7466 v(su_15)=1.7409 v(su_16)=1.7347 v(su_17)=1.7278
-.nodeset v(su_18)=1.7200 v(su_19)=1.7112 v(su_20)=1.7009 v(su_21)=1.6883 v(su_22)=1.6717 v(su_23)=1.6468
-.nodeset v(tap1)=0.9047 v(tap5)=0.9047 v(u1_a)=1.7499 v(u1_b)=1.6819 v(u1_c)=1.3159 v(u5a_a)=1.7499
-.nodeset v(u5a_b)=1.6819 v(u5a_c)=1.3159 v(u5b_a)=1.7499 v(u5b_b)=1.6819 v(u5b_c)=1.3159 v(u5c_a)=1.7499
-.nodeset v(u5c_b)=1.6819 v(u5c_c)=1.3159 v(u5d_a)=1.7499 v(u5d_b)=1.6819 v(u5d_c)=1.3159 v(u5e_a)=1.7499
-.nodeset v(u5e_b)=1.6819 v(u5e_c)=1.3159 v(un_a)=1.7499 v(un_b)=1.6819 v(un_c)=1.3157
-
 .ends ptat_bias

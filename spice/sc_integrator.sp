@@ -2,9 +2,13 @@
 
 .include int_ota.sp
 
-.subckt sc_integrator vdd vss e1 e5 vcm nbias vint g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst
+* out is the OTA's output and vint the integrator's, which the parent joins, so a bench can break the
+* loop between them. sn, the summing node, is brought out for that bench's DC path, and ci, the plate
+* of C_int that holds the charge in phi1, for the comparator.
+.subckt sc_integrator vdd vss e1 e5 vcm nbias out vint sn ci g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb
++ g_rst
 
-xota vdd vss vcm sn vint nbias int_ota
+xota vdd vss vcm sn out nbias int_ota
 
 * Cdv, 16 unit capacitors of 100 fF, top plate (c0) on sn
 xcdv0 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -27,13 +31,13 @@ xcdv15 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * Cbe, one unit
 xcbe sn bbe sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* C_int, 6 units
-xcint0 sn ci sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint1 sn ci sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint2 sn ci sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint3 sn ci sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint4 sn ci sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint5 sn ci sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* C_int, 6 units from ci to vint
+xcint0 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint1 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint2 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint3 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint4 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint5 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * bottom-plate switches
 xsdv1 bdv g_dv_e1 e1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,24 +45,15 @@ xsdv5 bdv g_dv_e5 e5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsbe5 bbe g_be_e5 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsbes bbe g_be_vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Top-plate switches in lvt. They pass vcm and vint (up to 1.0 V) with the
-* body at vss, and nfet_01v8 is off there at ss, 1.62 V. fb is 0.84 wide or more
-* so that its resistance keeps the integrator's second pole clear at ss, 0 C.
-* fb is wider than u because its injection splits less evenly, and the widths
-* are set so the two cancel in the integrated charge (within 0.02 fC a cycle).
-xsu sn g_u vint vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsfb ci g_fb vint vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
-xsrst sn g_rst ci vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* vcm decoupling, 2 pF
-xcvcm0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* Top-plate switches in lvt, since they pass vcm with the body at vss. u (sn to vint) and fb (sn to ci)
+* both open with sn at vcm plus the OTA's offset, so their injections do not depend on vint. fb is the
+* wider because less of its channel charge stays on sn, and the widths are set so that the two cancel.
+xsu sn g_u vint vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsfb sn g_fb ci vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53
+xsrst ci g_rst vint vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 cwire_sn sn vss 10f
 cwire_ci ci vss 5f
-cwire_vint vint vss 10f
 cwire_bdv bdv vss 20f
 cwire_bbe bbe vss 3f
 .ends sc_integrator

@@ -79,9 +79,4 @@ cwire_vbpc vbpc vss 10f
 cwire_out1 out1 vss 10f
 cwire_out5 out5 vss 10f
 
-* initial guess of the source stacks at tt, 25 C, 1.8 V, as in ptat_bias
-.nodeset v(u0_a)=1.7499 v(u0_b)=1.6819 v(u0_c)=1.3154 v(u1_a)=1.7499 v(u1_b)=1.6819 v(u1_c)=1.3154
-.nodeset v(u2_a)=1.7499 v(u2_b)=1.6819 v(u2_c)=1.3154 v(u3_a)=1.7499 v(u3_b)=1.6819 v(u3_c)=1.3154
-.nodeset v(u4_a)=1.7499 v(u4_b)=1.6819 v(u4_c)=1.3154 v(u5_a)=1.7499 v(u5_b)=1.6819 v(u5_c)=1.3154
-
 .ends unit_array
