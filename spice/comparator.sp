@@ -6,8 +6,10 @@
 * clocked tail
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, small to keep kickback low
-xinp xa inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Input pair, small to keep kickback low. inp is 4 % wider, an offset of a few mV that only shifts vint's
+* band but decides a tie: in the reset cycle inp and inn are joined through the reset switch, and a
+* symmetric latch then held both outputs half way for the whole of phi1 in simulation.
+xinp xa inp tail vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.5 ad=0.302 as=0.302 pd=2.66 ps=2.66
 xinn xb inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pair

@@ -62,13 +62,14 @@ xtp q enb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * and the transfer gates move one bottom plate in phi2, chosen by the held dv. Every edge follows a clock
 * edge through taps n1 to n5 of one inverter chain, a few hundred picoseconds apart.
 *
-* clk rises, phi1 about 10 ns later: fb opens (n1), u closes (n2), the transfer switch opens and the
-* strobe rises (n3), then the bottom plates return to their sampling nodes and the sel and dv latches
+* clk rises, phi1 about 10 ns later: fb opens (n1), u closes (n2), the transfer switch opens (n3), the
+* strobe rises (n4), then the bottom plates return to their sampling nodes and the sel and dv latches
 * open (n5). The comparator reads vint against ci, whose difference is the integrator's charge over
 * C_int, so it may fire once fb is open, and it holds its decision until the end of phi1.
-* clk falls, phi2 about 10 ns later: u opens (the sampling edge), the dv latch closes (n1), fb closes,
-* the hold switch of the capacitor that transfers opens and the strobe falls (n3), then the transfer
-* switch closes (n5).
+* clk falls, phi2 about 10 ns later: u opens (the sampling edge), the dv latch closes (n1), fb closes and
+* the hold switch of the capacitor that transfers opens (n3), the strobe falls (n4), then the transfer
+* switch closes (n5). The dv latch must close well before the strobe falls: the precharge raises the
+* comparator's low output, which would otherwise reset dv (seen at ss, 1.62 V, 0 C with one tap between).
 * With run low the chain rests in phi2, the sel latches are transparent and the dv latch holds.
 .subckt phase_gen vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 oa ob
 + strobe sel0 sel1 sel2 sel3 sel4 sel5 dv g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst
@@ -89,7 +90,9 @@ xn5 vdd vss n4 n5 phase_gen_tap
 * top-plate switches through equal gates, so u and fb inject alike
 xgu vdd vss n0 n2 g_u phase_gen_nor2
 xgf vdd vss n1 n3 g_fb phase_gen_nor2
-xst vdd vss n2 strobe phase_gen_inv
+
+* comparator strobe
+xst vdd vss n4 strobe phase_gen_inv
 
 * bottom-plate switches
 xgd5 vdd vss n3 n5 dvb g_dv_e5 phase_gen_nor3
