@@ -3,8 +3,10 @@
 * It holds its decision statically for as long as strobe is high. oa falls when inp is above inn.
 .subckt comparator vdd vss inp inn strobe oa ob
 
-* clocked tail
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clocked tail of two long devices, a few uA. The decision has the whole of phi1, and a latch that a
+* long simulator step holds half way then draws little current.
+xtail1 tail strobe tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtail2 tail1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Input pair, small to keep kickback low. inp is 4 % wider, an offset of a few mV that only shifts vint's
 * band but decides a tie: in the reset cycle inp and inn are joined through the reset switch, and a
