@@ -2,7 +2,8 @@ alstherm_dem conversion: whole circuit and controller, one 96-cycle conversion a
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/alstherm_afe.sp
 
-* supply ramp from 0 V, as the chip powers up, so no node needs a starting guess
+* Supply ramp from 0 V, as the chip powers up, so no node needs a starting guess. The run starts
+* from 0 V everywhere (uic), because an operating point at 0 V made res_xhigh_po's model overflow.
 vsup vdd 0 pwl(0 0 10u {vdd})
 
 * 50 kHz clock through 1 kOhm, 10 ns edges, swinging to the supply. It starts at 400 us, once the bias
@@ -29,6 +30,6 @@ vnrot8 nrot8 0 0
 vnrot9 nrot9 0 0
 
 .csparam idle_time=430u
-.tran 1u 2390u 0 20u
+.tran 1u 2390u 0 20u uic
 .include whole_circuit.inc
 .end

@@ -2,7 +2,8 @@ alstherm_dem supply: whole circuit and controller, a 24-cycle conversion at 1.62
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/alstherm_afe.sp
 
-* Supply: a ramp from 0 V to 1.62 V, the first conversion, then 10 us up to 1.98 V and 270 us to settle
+* The run starts from 0 V everywhere (uic), because an operating point at 0 V made res_xhigh_po's model
+* overflow. Supply: a ramp from 0 V to 1.62 V, the first conversion, then 10 us up to 1.98 V and 270 us to settle
 * before the second. The clock, the controller's outputs and the level at which dv is read all follow it.
 .param vlow=1.62 vhigh=1.98
 vsup vdd 0 pwl(0 0 10u {vlow} 960u {vlow} 970u {vhigh})
@@ -31,6 +32,6 @@ vnrot8 nrot8 0 0
 vnrot9 nrot9 0 0
 
 .csparam idle_time=430u
-.tran 1u 1750u 0 20u
+.tran 1u 1750u 0 20u uic
 .include whole_circuit.inc
 .end

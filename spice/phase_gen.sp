@@ -18,6 +18,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends phase_gen_tap
 
+* switches at about 0.5 V
+.subckt phase_gen_inv_low vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends phase_gen_inv_low
+
 .subckt phase_gen_nand2 vdd vss a b y
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -65,11 +71,9 @@ xtp q enb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * clk rises, phi1 about 10 ns later: fb opens (n1), u closes (n2), the transfer switch opens (n3), the
 * strobe rises (n4), then the bottom plates return to their sampling nodes and the sel and dv latches
 * open (n5). The comparator reads vint against ci, whose difference is the integrator's charge over
-* C_int, so it may fire once fb is open, and it holds its decision until the end of phi1.
-* clk falls, phi2 about 10 ns later: u opens (the sampling edge), the dv latch closes (n1), fb closes and
-* the hold switch of the capacitor that transfers opens (n3), the strobe falls (n4), then the transfer
-* switch closes (n5). The dv latch must close well before the strobe falls: the precharge raises the
-* comparator's low output, which would otherwise reset dv (seen at ss, 1.62 V, 0 C with one tap between).
+* C_int, so it may fire once fb is open.
+* clk falls, phi2 about 10 ns later: u opens (the sampling edge), fb closes and the hold switch of the
+* capacitor that transfers opens (n3), the strobe falls (n4), then the transfer switch closes (n5).
 * With run low the chain rests in phi2, the sel latches are transparent and the dv latch holds.
 .subckt phase_gen vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 oa ob
 + strobe sel0 sel1 sel2 sel3 sel4 sel5 dv g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst
@@ -111,13 +115,24 @@ xls3 vdd vss sel_in3 en enb sel3 phase_gen_latch
 xls4 vdd vss sel_in4 en enb sel4 phase_gen_latch
 xls5 vdd vss sel_in5 en enb sel5 phase_gen_latch
 
-* Decision latch, set or reset by the comparator from n5 in phi1 until n1 at the falling edge. It holds
-* through phi2, and after run falls the last transfer stays as it is, so vint keeps the residue.
-* Until the first reset it is held at zero.
-xdvs vdd vss n1 n5 ob dvsb phase_gen_nand3
-xdvr vdd vss n1 n5 oa dvrb phase_gen_nand3
+* Decision latch, set or reset by the comparator during a window of about 9 ns from n5 in phi1, through
+* inverters that switch only once an output has fallen below about 0.5 V. A decision that has not
+* resolved by then leaves the previous one, which is still a valid transfer, and dv stays put from the
+* window's end until the next phi1. It holds through phi2, and after run falls the last transfer stays
+* as it is, so vint keeps the residue. Until the first reset it is held at zero.
+xw1 vdd vss n5 w1 phase_gen_delay
+xw2 vdd vss w1 w2 phase_gen_delay
+xw3 vdd vss w2 w3 phase_gen_delay
+xsa vdd vss oa sa phase_gen_inv_low
+xsb vdd vss ob sb phase_gen_inv_low
+xdvs vdd vss n5 w3 sa dvsb phase_gen_nand3
+xdvr vdd vss n5 w3 sb dvrb phase_gen_nand3
 xdvq vdd vss dvsb dvb dv phase_gen_nand2
 xdvqb vdd vss dvrb dv armed dvb phase_gen_nand3
+* About 50 fF on each side, so that the simulator's Newton steps across a clock edge's busy time step do
+* not carry the latch over (seen at tt with 3 fF: dv flipped at a falling edge with its window shut).
+xcdv dv vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdvb dvb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Armed by the first int_rst. It powers up low, which keeps C_int shorted, so the idle state before the
 * first start has vint at vcm and not at a rail.
