@@ -29,7 +29,6 @@ vnrot7 nrot7 0 0
 vnrot8 nrot8 0 0
 vnrot9 nrot9 0 0
 
-.csparam idle_time=430u
 .tran 1u 2390u 0 20u uic
 .include whole_circuit.inc
 .end

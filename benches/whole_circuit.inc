@@ -19,11 +19,6 @@ set xtrtol=7
 option method=gear reltol=1e-3 klu
 run
 
-* idle state before the first start
-meas tran idle_e1_v find v(e1) at=$&idle_time
-meas tran idle_e5_v find v(e5) at=$&idle_time
-meas tran idle_vint_v find v(vint) at=$&idle_time
-
 set wr_vecnames
 set wr_singlescale
 let strobe = v(xafe.strobe)
