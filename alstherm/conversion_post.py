@@ -139,10 +139,14 @@ def write_settling(path, settle):
 
 
 def timing(waves, edges, threshold, phi1_end):
-    """Margins of the strobe, the sel latches and the dv latch, each the worst over the counted cycles, in us."""
-    strobe_falls = waves.edges("strobe", threshold, rising=False)
+    """Margins of the strobe, the sel latches and the dv latch, each the worst over the counted cycles.
+
+    The comparator reads the charge on C_int, which only holds still once fb has opened, so the strobe must
+    rise after fb opens in every cycle (fb_to_strobe_ns).
+    """
+    strobe_rises = waves.edges("strobe", threshold)
     p2e_falls = waves.edges("p2e", threshold, rising=False)
-    strobe_to_p2e = [after(p2e_falls, edge) - after(strobe_falls, edge) for edge in edges[1:-1]]
+    fb_to_strobe = [after(strobe_rises, edge) - after(p2e_falls, edge) for edge in edges[1:-1]]
 
     changes = np.sort(np.concatenate([np.concatenate([waves.edges(name, threshold), waves.edges(name, threshold, False)])
                                       for name in SELECTS]))
@@ -154,7 +158,7 @@ def timing(waves, edges, threshold, phi1_end):
     for edge, end in zip(edges[1:-1], phi1_end):
         start = after(transfer_starts, end)
         dv_margin.append(start - dv_changes[(dv_changes > edge) & (dv_changes < start)].max(initial=edge))
-    return {"strobe_to_p2e_us": 1e6 * min(strobe_to_p2e), "sel_to_phi1_end_us": 1e6 * min(sel_margin),
+    return {"fb_to_strobe_ns": 1e9 * min(fb_to_strobe), "sel_to_phi1_end_us": 1e6 * min(sel_margin),
             "dv_to_phi2_us": 1e6 * min(dv_margin)}
 
 

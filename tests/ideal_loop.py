@@ -8,7 +8,7 @@ PERIOD = 20e-6
 VDD = 1.8
 VCM = 0.8
 # phase edges after the rising clock edge, and after the falling one, in seconds
-STROBE_END, P2E_FALL, P2_FALL, P1E_RISE = 0.2e-6, 0.6e-6, 0.8e-6, 1.2e-6
+P2E_FALL, P2_FALL, STROBE_RISE, P1E_RISE = 0.6e-6, 0.8e-6, 0.9e-6, 1.2e-6
 P1E_FALL, P2E_RISE, P2_RISE = 10.0e-6, 10.15e-6, 10.3e-6
 EDGE = 2e-9
 
@@ -67,10 +67,10 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
             signals["run"].step(rise + 5e-9, 0.0)
             for k in range(12):
                 signals[f"count{k}"].step(rise + 5e-9, VDD * (((count + count_error) >> k) & 1))
-        signals["strobe"].step(rise, VDD)
-        signals["strobe"].step(rise + STROBE_END, 0.0)
         if not running:
             continue
+        signals["strobe"].step(rise + STROBE_RISE, VDD)
+        signals["strobe"].step(fall + 0.05e-6, 0.0)
         # decision from vint at this edge, latched into dv during phi1
         decision = level > VCM
         for name in ("p2e",):

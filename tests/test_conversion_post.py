@@ -56,7 +56,7 @@ def test_idd_is_the_mean_supply_current(tmp_path, fit):
 
 def test_timing_margins_of_an_ideal_cycle(tmp_path, fit):
     (result,) = run(tmp_path, fit)
-    assert result["strobe_to_p2e_us"] == pytest.approx(0.4, abs=0.01)
+    assert result["fb_to_strobe_ns"] == pytest.approx(300, abs=10)
     assert result["sel_to_phi1_end_us"] == pytest.approx(10.0 - 1.2 - 0.01, abs=0.01)
     assert result["dv_to_phi2_us"] == pytest.approx(10.3 - 1.2 - 0.02, abs=0.01)
 
