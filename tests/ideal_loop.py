@@ -31,14 +31,14 @@ class Signal:
 
 def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=10e-9, dv_delay=20e-9,
              late_sel=None, idd=5e-6, residue_error=0.0, e1_kick=0.0, order="barrel", stuck_from=None,
-             extra_sel=None, count_error=0, idle=None, e1_tail=None):
+             extra_sel=None, count_error=0, idle=None, e1_tail=None, early_strobe=None):
     """Return (names, table, count).
 
     late_sel = (counted cycle, delay after the start of phi1) moves one sel change late. stuck_from = c keeps the
     pointer where it is from counted cycle c on, and extra_sel = (c, unit) raises a second sel line in cycle c.
     count_error is added to the count that the controller shows. idle = {"e5": volts, "vint": volts} holds those
     nodes before the start edge. e1_tail = {c: microvolts} lets e1 still move by that much in the last microsecond
-    before cycle c's sampling edge.
+    before cycle c's sampling edge. early_strobe = (c, seconds after the edge) moves cycle c's strobe.
     """
     digital = ["clk", "run", "dv", "strobe", "p1e", "p2e", "p2dv", "p2be", *[f"sel{k}" for k in range(6)],
                *[f"count{k}" for k in range(12)]]
@@ -69,7 +69,8 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
                 signals[f"count{k}"].step(rise + 5e-9, VDD * (((count + count_error) >> k) & 1))
         if not running:
             continue
-        signals["strobe"].step(rise + STROBE_RISE, VDD)
+        strobe_rise = STROBE_RISE if early_strobe is None or early_strobe[0] != counted else early_strobe[1]
+        signals["strobe"].step(rise + strobe_rise, VDD)
         signals["strobe"].step(fall + 0.05e-6, 0.0)
         # decision from vint at this edge, latched into dv during phi1
         decision = level > VCM

@@ -62,6 +62,12 @@ def test_timing_margins_of_an_ideal_cycle(tmp_path, fit):
 
 
 @pytest.mark.parametrize("cycle", [3, 90])
+def test_strobe_before_fb_opens_is_the_worst_cycle(tmp_path, fit, cycle):
+    (result,) = run(tmp_path, fit, early_strobe=(cycle, 0.5e-6))
+    assert result["fb_to_strobe_ns"] == pytest.approx(-100, abs=10)
+
+
+@pytest.mark.parametrize("cycle", [3, 90])
 def test_sel_margin_is_the_worst_cycle_early_or_late(tmp_path, fit, cycle):
     (result,) = run(tmp_path, fit, late_sel=(cycle, 7.5e-6))
     assert result["sel_to_phi1_end_us"] == pytest.approx(10.0 - 1.2 - 7.5, abs=0.01)
