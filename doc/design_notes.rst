@@ -1,36 +1,58 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first transistor-level cut was built, with its cause and its
-fix, and the attempts on every figure that still misses. Each figure names the command or run that gave it.
+These notes keep each design failure met while the transistor-level design was built and taken to the corners,
+with its cause and its fix, and the attempts on every figure that missed. Each figure names the command or run
+that gave it.
 
-Integrator and phase order
---------------------------
+Modulator timing
+----------------
 
-The plan's integrator switched the sampling capacitors' top plates between vcm and the summing node. Its
-offset and the top-plate switches' charge injection then land in every transfer as a constant charge, and a
-constant 62 aC per cycle already moves μ by 4.7e-4 (0.3 °C). We changed the integrator to correlated double
-sampling. The top plates of Cdv and Cbe stay on the summing node sn. In φ1 the switch u closes the OTA in unity
-gain, so sn sits at vcm plus the offset while the bottom plates sample, and C_int floats. In φ2 the switch fb
-closes the loop through C_int, sn returns to the same voltage, and only the selected bottom plate moves. The
-capacitor that is not selected keeps its bottom plate driven through φ2, so no bottom plate floats when the state
-is frozen. The injections of u (onto sn) and fb (onto ci) enter the integrated charge with opposite signs.
+The integrator uses correlated double sampling. The top plates of Cdv and Cbe stay on the summing node sn. In φ1
+the switch u closes the OTA in unity gain, so sn sits at vcm plus the offset while the bottom plates sample e1
+and e5. In φ2 the switch fb joins sn to ci, the free plate of C_int, whose other plate hangs from vint, and only
+the selected bottom plate moves. u and fb both open with sn at vcm plus the offset, so their injections do not
+depend on vint (design review C4), and fb is a little wider than u (0.475 against 0.42 µm) so the two cancel.
 
-This moved the strobe. It now comes first at the rising edge, for about 16 ns, while fb and the transfer switch
-are still closed, so the OTA restores vint after the kickback. φ2e (fb) opens 2.9 µs after the edge at tt (both
-figures read from the tt conversion waveform of the clean-clone CI run), after a long delay that is starved on the rising edge only. Then φ2 opens, u closes (φ1e), and only then do the bottom
-plates go back to their sampling nodes, so the OTA holds the summing node in unity gain while they move. At the
-falling edge u opens first, which is the sampling edge, then the hold switch of the capacitor that transfers
-opens and fb closes, and φ2 makes the transfer. The conversion bench prints the wait from the strobe to φ2e as
-``strobe_to_p2e_us``.
+Every phase edge follows a clock edge, through three 3 ns delay stages (so that run from the controller is
+settled) and a chain of five taps a few hundred picoseconds apart:
 
-The integrator's two sampling edges both refer to vcm, so nothing that disturbs vcm may land near them. The
-comparator therefore takes its reference through about 1 MΩ and 0.2 pF (vcm_cmp), which keeps the kickback
-off vcm, and phase_gen starves its delay ramps from its own diodes, so their edges do not couple into nbias,
-which also biases int_ota.
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - What happens, in order
+   * - clk rises (φ1)
+     - fb opens, u closes, the transfer switch opens, the strobe rises, then the bottom plates return to their
+       sampling nodes and the sel latches open. The dv latch takes the comparator's decision in a window of
+       about 9 ns after the strobe.
+   * - clk falls (φ2)
+     - u opens (the sampling edge), fb closes and the hold switch of the capacitor that transfers opens, the
+       strobe falls, then the transfer switch closes.
+
+With run low the chain rests in φ2, the sel latches are transparent, and the dv latch holds, so the last
+transfer stays as it is and vint keeps the residue. The dv latch is held reset until the first int_rst, and the
+controller holds int_rst high from reset to the first start, so before any conversion vint sits at vcm and the
+emitters at their running values (design review C6).
+
+The comparator is a StrongARM latch with its inputs on vint and ci. In φ1, with fb open, vint − ci is the
+integrator's charge over C_int, so the comparator reads the state directly and needs no reference, and the
+strobe may come as soon as fb has opened (``fb_to_strobe_ns`` in the conversion bench). The comparator holds its
+decision statically through φ1. Its tail is precharged to vdd with the outputs, so the charge parked on the gate
+at ci is the same at every capture, and the input on vint is 4 % wider than the one on ci. That offset of a few
+millivolts only shifts vint's band, and it decides the tie of the reset cycle, where the two inputs are joined.
+
+Because no edge is timed by an analog ramp, the simulator can take long steps between clock edges:
+``set xtrtol=7`` holds with no step cap, where the first cut, with five current-starved ramps, needed trtol 1 and
+a 50 ns cap (design review C3). Over 24 cycles the bits matched a run with trtol 1, chgtol 1e-16 and a 50 ns
+cap, and vint agreed within 0.3 mV at every capture.
 
 Failures met
 ------------
+
+The first table holds the failures of the first transistor cut at typical. Where a later change replaced a fix,
+its row says so, and the second table holds the failures met while the corners were closed, the modulator was
+rebuilt and the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -58,12 +80,9 @@ Failures met
        Newton, started far away, found states that no silicon has.
      - The tap lifts (R_L, 31 segments) moved to res_high_po, which has a linear model and a proper
        temperature coefficient. Rb and R_β stay res_xhigh_po as the specification asks. Every internal node of
-       ptat_bias, bias_ota and the unit stacks got a ``.nodeset`` from a converged operating point at tt, 25 °C.
-       With these, tt_mm seeds 1 to 12 converge without gmin stepping except seed 4. The error bench sweeps
-       temperature as a DC sweep in each phase, so every point starts from its neighbour, and the error and ratio
-       benches replace gmin and source stepping by a 1 ms power-up transient (``optran 1 0 0 1u 1m 100u``)
-       where Newton fails. ``signoff sim signoff/alstherm_dem.toml error --corner tt`` then ran all 20
-       samples, where it had voided 3 of 20 before, in 42 s of wall time on three cores.
+       ptat_bias, bias_ota and the unit stacks got a ``.nodeset`` from a converged operating point at tt, 25 °C,
+       and the error and ratio benches fell back on a 1 ms power-up transient (``optran``). Both were replaced
+       later by guesses per corner in the benches and no fallback (second table).
    * - The default tolerances left e1 about 0.5 mV off in the operating point.
      - reltol = 1e-3.
      - The error, ratio, stability and startup benches solve their operating points with reltol = 1e-6,
@@ -87,18 +106,18 @@ Failures met
    * - Latches in phase_gen and the StrongARM flipped during φ2 in long runs (six dv flips in a 96-cycle ss run,
        μ error 1.17e-3).
      - Phases built from five slow current-starved delay ramps, whose transitions overlap in the logic.
-     - The conversion decks cap the step at 50 ns with ``method=gear``. The phase generator is being rebuilt with
-       regenerated edges.
+     - The conversion decks capped the step at 50 ns with ``method=gear``. Replaced later by a phase generator
+       whose every edge follows a clock edge (Modulator timing).
    * - In the idle state before the first start, e5 sat at 0.02 V and vint at the rail (hand run of the
        conversion deck, 0 to 45 µs).
      - The dv latch is transparent only in φ1, so after power-up it holds whatever the operating point gave it,
        and the frozen end-of-φ2 state can then turn on Cbe's switch to vss and its hold switch to e5 together.
-     - Not mended. Opening the dv latch while run is low was tried, but then dv fell at the end of every
-       conversion, and the frozen φ2 turned a last ΔVBE transfer into a VBE transfer, so vint lost the residue
-       (supply bench at tt, residues of 0.166 V and readings near −0.9 °C). The tt conversion run of the
-       present design shows the same kind of idle state from the sel latches: before the first start e5 sat
-       at 0.39 to 0.47 V, e1 at 0.65 V and vint at the rail, because the latches came up with several units on
-       e1. The reset cycle restores both, so the counted cycles are not affected.
+     - Not mended in the first cut. Opening the dv latch while run is low was tried, but then dv fell at the end
+       of every conversion, and the frozen φ2 turned a last ΔVBE transfer into a VBE transfer, so vint lost the
+       residue (supply bench at tt, residues of 0.166 V and readings near −0.9 °C). The sel latches came up
+       with several units on e1 as well. Mended later: the sel latches are transparent while run is low, the
+       dv latch is reset until the first int_rst, and the controller holds int_rst from reset to the first
+       start. The conversion post script now fails on an idle state off the running values.
    * - The whole-circuit 96-cycle conversion read −2.28 °C against the reading of its own node voltages at tt
        (sign-off run of the previous commit), and −1.83 to −2.48 °C at the other corners.
      - The charge per cycle was off by about 1 fC. The strobe's kickback had only 0.46 µs to settle before fb
@@ -117,19 +136,15 @@ Failures met
        with a 1 µs step cap the six sel latches flipped together when φ1e fell (hand runs, 135 µs).
      - XSPICE lowers trtol to 1 for the whole circuit when an A device is present. Back at 7, the larger steps
        let the simulator leave a held state.
-     - trtol stays at 1 and the step cap at 50 ns. The strobe is now about 16 ns long, so the StrongARM rests
-       in precharge for all but a moment of each cycle.
+     - trtol stayed at 1 and the step cap at 50 ns in the first cut. The rebuilt phase generator runs at
+       xtrtol 7 with no cap.
    * - The error bench gave no value at slow_cold and fast_hot: every one of the 40 mismatch samples there
        reported a false operating point (sign-off run of this commit's parent).
      - Newton fails at those corners under mismatch, and the power-up transient that replaces gmin stepping
        (``optran``) leaves the circuit unpowered for the points that follow it, so e1 and e5 read zero.
-     - Not mended yet. Newton fails at most sweep points under mismatch, even 0.01 °C from a converged point,
-       while the nominal circuit converges directly at every point of every phase (hand runs of a slow_cold
-       sample's deck with ``MC_MM_SWITCH`` at 1 and at 0). Without optran, gmin stepping ran fast_hot (3 samples,
-       −0.07 to 0.11 °C), but at slow_cold it printed res_xhigh_po overflow errors
-       (``9.5366e+201, 2 out of range for ^``), which void a run, and at one point it landed on a false state
-       with vcm near −35 kV while ΔVBE and vbp looked right. The bench's check now includes vcm, so such a point
-       is reported. At tt optran gives all 20 samples.
+     - Not mended in the first cut: without optran, gmin stepping printed res_xhigh_po overflow errors
+       (``9.5366e+201, 2 out of range for ^``) at slow_cold and once landed on a state with vcm near −35 kV.
+       Mended later by starting guesses per corner and temperature (second table and Starting guesses).
    * - integrator_pm was 49.1° at slow_cold, 0 °C (sign-off run), against 62.5° in the block run with an ideal
        bias.
      - The real bias gives less int_ota current at ss, 0 °C, and in φ2 with vint at 1.0 V the fb switch is
@@ -138,7 +153,8 @@ Failures met
        (``signoff sim signoff/alstherm_dem.toml stability --corner slow_cold``). fb's width was set for the
        injection balance from hand runs of the first cycles with u at 0.84 µm: fb at 0.9, 1.0 and 1.1 µm gave
        −0.016, −0.077 and −0.14 fC a cycle against the ideal transfer, and 0.88 µm gave +0.005 fC after a VBE
-       transfer and −0.012 fC after a ΔVBE transfer.
+       transfer and −0.012 fC after a ΔVBE transfer. The rebuilt integrator, with fb on the summing node, uses
+       0.42 and 0.475 µm and has 96° to 105° (Modulator timing).
    * - The reading moved by 0.32 °C at tt and 0.53 °C at slow_cold from 1.62 V to 1.98 V (sign-off run,
        supply bench, 24-cycle conversions), against 0.2 °C. At fast_hot it moved by 0.12 °C.
      - The charge error per cycle of about 1 fC described above, of which the kickback and the coupling into
@@ -147,14 +163,113 @@ Failures met
        0.0065 °C at fast_hot (clean-clone runs of ``.ci/run`` of commits 3778c3b and f13f590, SIGNOFF OPEN). An earlier
        ``signoff sim`` run at tt had given 0.037 °C.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The error bench gave no value at slow_cold and fast_hot (every sample of the previous sign-off run).
+     - Starting guesses from tt, 1.8 V, 25 °C held in the cells, and an ``optran`` fallback that left the supply
+       at zero for every later point.
+     - Guesses per corner and temperature in the benches, from power-up transients (``make guesses``), and no
+       fallback. All 20 samples then gave 15 temperatures at each corner.
+   * - ``.if (vdd == 1.62)`` around a set of ``.nodeset`` lines stopped ngspice with "Undefined parameter [rrdl]".
+     - With ``.if`` in the deck, ngspice evaluates the kit's models before their parameters.
+     - A ternary on vdd in each ``.nodeset`` value.
+   * - With ``option gminsteps=0 srcsteps=0`` the error bench still fell back on a transient operating point, and
+       after ``reset`` the tolerances were the defaults again.
+     - ngspice 45 runs ``optran`` after the steppings by default, and ``reset`` rebuilds the options from the
+       netlist.
+     - ``optran 1 0 0 0 1u 0`` in the control block and the tolerances in an ``.options`` line.
+   * - At fast_hot the DC sweep of temperature stopped converging below 23.65 °C, even in 0.05 °C steps.
+     - Not found inside ngspice. A lone PNP sweeps, and each point converges from its own guesses.
+     - One operating point per temperature, each from that temperature's guesses.
+   * - The startup bench failed at ff with high res and cap, 1.98 V and 70 °C (crossed corner).
+     - The transient's first point was solved at the supply's DC value, so the bench never started from 0 V: the
+       supply fell to zero in the first step and the bias restarted from charged nodes.
+     - ``tran ... uic``, a true power-up from 0 V. Every startup point then gave 0 %.
+   * - pnp_quad failed DRC rule psdm.1 (16 marks) at a 6.8 µm pitch.
+     - The p+ implant around each collector tap reaches 0.125 µm past it.
+     - A 7.1 µm pitch.
+   * - unit_array failed LVS with u3_c and u5_c joined.
+     - A lane's u_c track crossed another unit's column at the height of a via pad.
+     - Lanes four source rows apart, with every u_c track midway between two rows.
+   * - Half sources as two parallel stacks of 1.65/20 moved the nominal untrimmed error by −1 °C.
+     - W = 1.65 µm falls in another model bin than the bias's 3.3/20, and carried 13 to 25 % more current,
+       depending on temperature.
+     - Four 3.3/15 in series, the same W/L and gate area, 0.9915 to 0.9955 of the bias unit's current.
+   * - With the four-device stacks, 8 of 20 error runs at tt voided.
+     - Newton does not find the stacks' inner nodes from a cold start in some samples.
+     - The generated guesses cover every inner node of the stacks.
+   * - The planted steering fault voided every ratio run instead of failing dem_ratio.
+     - The ratio bench judged its operating point by e1 and e5, which the fault moves.
+     - The false-operating-point check looks at the bias only (vbp, vcm and the bias PNPs' ΔVBE).
+   * - The stability bench voided on the extracted core (no such device m.xcore.xunits.xms1c).
+     - Extraction renumbers devices, so ``@m`` parameters of the drawn core can't be read.
+     - The unit's margins from its node voltages, less the VDSAT of the bias leg's device with the same gate.
+   * - Under the planted steering fault every ratio run stopped with ".nodeset syntax error".
+     - With two units wired alike LVS cannot pair their inner nets, so the extraction named them from positions,
+       and a ``.nodeset`` on a node that does not exist is an error in ngspice.
+     - Text labels on the stacks' inner nets in the layout.
+   * - With the ramp-timed sampling edge of the first rebuild and xtrtol 7, dv flipped twice in 12 cycles
+       (conversion error −6.8 °C).
+     - A 1.16 µs step ran into the ramp's regenerative trip, and the next 16 ns step held the whole trip, all five
+       taps and the latch closings, so their order was lost.
+     - No analog-timed edge at all: every phase edge follows a clock edge, which is a breakpoint.
+   * - A 40 ns RC delay before φ1 flipped the dv latch even at trtol 1 with a 50 ns cap.
+     - A 30 ns step across the inverter's threshold, in which Newton wandered.
+     - Three 3 ns delay stages.
+   * - At rest the whole-circuit deck took 25 Newton iterations a step (1 ms of idle, 251 s of CPU).
+     - The controller's dac_bridge outputs fed only a behavioural source.
+     - 1 kΩ on each dac output: 300 µs of power-up in 24 s.
+   * - With xtrtol 7 Icarus printed "time reversal", and the count differed from the dv bits (14 against 12).
+     - The analog solver rejected steps after d_cosim had run at a clock edge inside the phase generator's edges,
+       and the co-simulation cannot step back.
+     - The controller takes a logic-level copy of the clock with sharp edges at the analog clock's half swing, and
+       dv through a bridge delayed by 1 µs, well inside φ1.
+   * - A run falling 3 ns after φ1 began would abort φ1 after u closed and corrupt the residue.
+     - φ1 started at the clock edge, the same edge that ends run.
+     - φ1 waits about 10 ns for run.
+   * - At slow_cold one cycle made a VBE transfer after a ΔVBE decision (vint 150 fC off).
+     - The dv latch closed on the tap after the strobe fell, and the comparator's precharge had already raised its
+       low output.
+     - The strobe falls three taps after the decision latch closes.
+   * - In the reset cycle the comparator and the dv latch sat half way for the whole of φ1 at slow_cold.
+     - The reset switch joins the comparator's two inputs, and a symmetric StrongARM then has no decision.
+     - The input on vint is 4 % wider, a few millivolts of offset.
+   * - One cycle drew 40.7 µA through all of φ1 (supply current 5.54 µA against 5.35 µA at tt).
+     - With steps far longer than the latch's regeneration time (about 50 ps), the implicit integration damps the
+       unstable mode, so a comparator that has not tipped when the steps grow stays balanced in the simulator.
+     - The dv latch is set or reset only in a window of about 9 ns after the strobe, so an undecided comparator
+       leaves the previous decision, and the comparator's tail is 0.42/2, deciding in 4 to 5.4 ns for 1.5 to
+       3.5 mV at every corner.
+   * - dv flipped at a falling edge with its window shut.
+     - Newton steps across a busy time step carried a latch of 3 fF nodes over.
+     - 50 fF of MIM on dv and dvb.
+   * - The charge parked on the comparator's gate at ci followed vint, about −400 aC/V a cycle.
+     - The input pair conducted between decisions.
+     - The tail is precharged to vdd with the outputs, then about ±50 aC/V.
+   * - At slow_cold the operating point at 0 V supply stopped with "2.9599e+188, 2 out of range for ^" in Rb.
+     - res_xhigh_po's behavioural body during gmin stepping.
+     - The whole-circuit decks start the transient from every node at 0 V (``uic``), the state of a chip before
+       its supply ramps.
+   * - The reading moved by 0.10 °C at tt and 0.13 °C at slow_cold from 1.62 V to 1.98 V, against 0.0065 to
+       0.017 °C in the first cut (met, limit 0.2 °C).
+     - The charge per cycle moves with the supply, −52 aC/V with fb at 0.475 µm and u at 0.42 µm. With equal
+       widths it hardly moves (36.8 and 33.6 aC at 1.62 and 1.98 V) but sits at +35 aC, whose source was not
+       found (neither more capacitance on vint nor a slower fb edge moves it).
+     - fb stays at 0.475 µm, which keeps the conversion error at tt and fast_hot near zero at the cost of this
+       shift.
+
 Whole-circuit conversion
 ------------------------
 
-The 96-cycle conversion of the whole circuit, with the controller in d_cosim, gave these figures
-(``signoff sim signoff/alstherm_dem.toml conversion --corner X``, one corner at a time, and the same figures again
-in the clean-clone run of ``.ci/run``). The conversion error
-compares the reading from the count and the residue with the reading of the mean node voltages that the
-capacitors sampled.
+The 96-cycle conversion of the whole circuit, with the controller in d_cosim and the extracted core, gave these
+figures (``signoff sim signoff/alstherm_dem.toml conversion supply --corner tt,slow_cold,fast_hot -j 4`` on the
+merged tree). The conversion error compares the reading from the count and the residue with the reading of the
+mean node voltages that the capacitors sampled.
 
 .. list-table::
    :header-rows: 1
@@ -164,31 +279,106 @@ capacitors sampled.
      - Reading
      - Conversion error
      - Supply current
-     - Strobe to φ2e
+     - Supply shift (24 cycles)
    * - tt, 1.8 V, 25 °C
      - 49
-     - 25.076 °C
-     - +0.073 °C
-     - 5.54 µA
-     - 2.90 µs
+     - 24.911 °C
+     - −0.074 °C
+     - 5.36 µA
+     - 0.094 °C
    * - slow_cold, 1.62 V, 0 °C
      - 45
-     - 0.157 °C
-     - +0.024 °C
-     - 4.31 µA
-     - 4.02 µs
+     - −0.090 °C
+     - −0.179 °C
+     - 4.21 µA
+     - 0.076 °C
    * - fast_hot, 1.98 V, 70 °C
      - 56
-     - 70.119 °C
-     - +0.147 °C
-     - 8.34 µA
-     - 2.02 µs
+     - 69.850 °C
+     - −0.122 °C
+     - 7.64 µA
+     - 0.129 °C
 
-At fast_hot the long delay gives the strobe's kickback only 2.0 µs before φ2e opens, against the 3 µs the plan
-asks for, because the starve current rises with temperature. The row is met there, but the delay capacitor should
-grow by half once the corners are closed. ``benches/modulator.sp``, the modulator's block bench, has not been
-run since phase_gen changed, and its figures in the CPU table below belong to the old phase generator. The
-supply current at fast_hot is above 8 µA. The locked row holds it at tt only, and the product summary's "under 8 µA from 1.62 to 1.98 V" is not met at 1.98 V and 70 °C.
+At tt with three seeded mismatch samples (the project's row conversion_mismatch) the conversion error ran from
+−0.075 to +0.044 °C. The charge per cycle against the ideal transfer of the node voltages is +17 aC at tt,
++36 aC at slow_cold and +24 aC at fast_hot (a scratch script on the conversion tables), above the 20 aC that the
+first cut reached at tt. At slow_cold vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the
+integrator with the real bias at ss and 0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles),
+and the row is met with 0.12 °C to spare.
+
+Starting guesses
+----------------
+
+The bias and the core have no starting guesses of their own. Newton needs them: under mismatch it failed at
+most points of slow_cold from the tt guesses that the cells used to carry, and the ``optran`` fallback that
+stood in then left the supply at zero for every point after it. ``make guesses`` (``alstherm/guesses.py``) now
+powers the bias and the core up from 0 V in 1 ms transients at each corner's process, supply and passives, at
+0 to 70 °C, and fits a quadratic in temperature to every node. It writes ``benches/guesses.inc``, which the
+error, ratio and startup benches include. Each ``.nodeset`` value picks its set with a ternary on ``vdd``,
+because ``.if`` in a deck that includes the kit makes ngspice read the kit's models before their parameters.
+A bench sets ``guess_temp`` by ``alterparam`` and ``reset`` before each temperature and reads two marker
+sources back, so a deck at a supply or temperature with no set stops with an error.
+
+Newton runs alone. ``optran 1 0 0 0 1u 0`` in the control block and ``gminsteps=0 srcsteps=0`` in an
+``.options`` line turn off the transient operating point and both kinds of stepping, so a point that does not
+converge voids the run. The options are a netlist line because ``reset`` drops those set in ``.control``. Every
+bench checks v(vdd) against the supply it applied. The error bench solves one operating point per temperature
+and phase, because a DC sweep of temperature stopped converging from its own neighbour below 24 °C at
+fast_hot, even in 0.05 °C steps, while each point converges from its own guesses. The stability bench alone
+keeps gmin stepping, for the three int_ota copies of its integrator part, and checks the bias's ΔVBE and vcm
+after it.
+
+Bias chains and β
+-----------------
+
+Each kit MOSFET adds five internal nodes, and res_xhigh_po costs as much as three MOSFETs an iteration. The
+cascode-gate diode of ptat_bias went from 15 × 3.3/20 to 5 × 0.84/20 (vbp − vbpc within 7 mV of before at every
+corner), the start-up pull-up from 24 × 0.42/8 to 6 × 0.42/16, and the vcm and Miller resistors to res_high_po.
+Only Rb and Rβ remain res_xhigh_po. The whole circuit went from 2192 to 1998 equations, and the first 30 µs of
+the conversion deck from 31.3 to 26.5 s of CPU (hand copies of the composed deck, ``/usr/bin/time``). vcm now
+moves by −12 to +18 mV over the corners (0.814 to 0.845 V), because res_high_po has a temperature coefficient
+and Rb in ngspice has none.
+
+Rβ = Rb/5 cancels the base current of Q_b5, which runs 5·I_u in one unit, while core Q5 runs 1.25·I_u in each
+of its four units. The error bench prints beta_core (a replica unit at the core's density, because extraction
+renumbers the core's own devices) and beta_bias. β of the bias PNP runs 3 to 8 % above the core's (tt 11.3 to
+17.5 against 11.9 to 18.3 from 0 to 70 °C), which leaves the core's collector current 0.25 to 0.45 % off
+ΔVBE/Rb and moves VBE by about 0.05 mV over the range. A density-matched bias (Q_b1 and Q_b5 of four units each)
+was simulated with its own fit: the nominal trimmed error moved by at most 0.003 °C at every corner
+(``signoff sim signoff/alstherm_dem.toml error --corner X --samples 0`` on a copy of each design). The bias PNPs
+stay single units.
+
+Drawn core
+----------
+
+``layout/core.tcl`` draws both cells in Magic with the kit's device generators, and ``make layout`` writes their
+GDS into build/layout. pnp_quad is a 6 × 4 grid of W3p40L3p40 cells at a 7.1 µm pitch, with Q1 and Q5 as ABBA
+over BAAB in the middle and a ring of dummies tied to vss. unit_array has 14 source rows (a dummy, units A to F,
+F to A, a dummy), and beside them one lane per unit with the cascode, the steering pair and the two inverters.
+Each unit is four 3.3/15 pfets in series, two in each half, so a linear gradient cancels within the unit. The
+bias legs keep three 3.3/20 in series, the same W/L and gate area, and a unit carries 0.9915 to 0.9955 of a bias
+leg's current from 0 to 70 °C because the two lengths fall in different model bins. The shift is common to every
+unit and is absorbed by the fit and the trim. The fit of A, B and α was made again on the extracted core
+(``make fit``: A = 623.90, B = 290.99, α = 15.764), and the nominal trimmed error at tt is then −0.0039 to
+0.0028 °C (``signoff sim signoff/alstherm_dem.toml error --corner tt --samples 0``). The
+inner nets of the stacks carry text labels, so that an extraction that LVS cannot pair by name (two units wired
+alike, as in the planted steering fault) still has the names that the starting guesses use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring capacitance
+   * - pnp_quad
+     - 1181.6 µm²
+     - 36.7 fF
+   * - unit_array
+     - 6337.1 µm²
+     - 797.2 fF
+
+The figures come from ``signoff run signoff/alstherm_core.toml`` (SIGNOFF PASS, DRC and LVS clean, dem_ratio
+5.000176 on the extracted core, both planted faults caught).
 
 Rotation order
 --------------
@@ -228,23 +418,24 @@ model can show the effect on the error row.
 Top-plate switches
 ------------------
 
-u, fb and rst pass vcm and vint (0.6 to 1.0 V) with their body at vss. A plain nfet_01v8 there is below threshold
-at ss, 1.62 V, because of the body effect, so these three switches are nfet_01v8_lvt. Every other device is
-nfet_01v8 or pfet_01v8, sized from the gm/ID tables.
+u and fb pass vcm with their body at vss, and rst joins ci to vint. A plain nfet_01v8 there is below threshold at
+ss, 1.62 V, because of the body effect, so these three switches are nfet_01v8_lvt. Even so, at slow_cold and
+0 °C u and fb run in weak inversion (overdrive −0.027 and −0.024 V in the stability bench), which the integrator's
+phase margin (104.5° there) and the conversion error allow. Every other device is nfet_01v8 or pfet_01v8, sized
+from the gm/ID tables.
 
 Supply bench length
 -------------------
 
 The supply bench converts 24 cycles (n_rot = 4) at 1.62 V and again at 1.98 V in one transient, because d_cosim
-on Icarus does not survive ``reset`` and a second ``tran``, and two 96-cycle conversions would cost about
-80 CPU-minutes a corner. The residue removes the quantisation of the short conversion, and a supply-dependent
-charge error per cycle shows in μ the same way after 24 cycles as after 96.
+on Icarus does not survive ``reset`` and a second ``tran``. The residue removes the quantisation of the short
+conversion, and a supply-dependent charge error per cycle shows in μ the same way after 24 cycles as after 96.
 
 CPU time of the whole-circuit conversion
 ----------------------------------------
 
-The plan allows 4 CPU-minutes for the 96-cycle conversion of the whole circuit at tt. It is not met. The
-attempts:
+The plan allows 4 CPU-minutes for the 96-cycle conversion of the whole circuit at tt, and 5 at most. The
+rebuilt phase generator meets it (attempt 6). The attempts:
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +473,16 @@ attempts:
        five other whole-circuit runs beside it on 8 cores the same run took 2972 s, and the slow_cold and
        fast_hot conversions 2827 s and 2765 s. Missed.
      - ``/usr/bin/time signoff sim signoff/alstherm_dem.toml conversion --corner tt``, the same as ``make cpu``
+   * - 6. Every phase edge on a clock edge, ``set xtrtol=7`` with no step cap, short bias chains, res_xhigh_po
+       only in Rb and Rβ, power-up from 0 V in the deck
+     - 143 s of CPU, 2.4 minutes, for the 96-cycle conversion at tt on the schematic core with the machine idle.
+       Met.
+     - ``make cpu``
+   * - The same design with the drawn core extracted
+     - CPU_EXTRACTED
+     - ``make cpu``
 
-Most of the time goes into the edges, not into the 50 ns cap. A hand run of the first 260 µs had 92 accepted
+The first cut's time went into the edges, not into the 50 ns cap. A hand run of the first 260 µs had 92 accepted
 time points per µs on average, with 100 to 220 points around each of the ten or so events of a cycle and only 20
 per µs between them, and 2130 equations of which each load takes about 3 ms. The cost per cycle is therefore
 set by the number of events, the BSIM4 devices and trtol = 1, which XSPICE imposes.
