@@ -37,13 +37,13 @@ each one, the fix that the design carries, and the test or run that now covers i
      - The rising clock edge fires the comparator and steps sel while φ2 ends, so kickback and a sel step reach
        the sampling capacitors before they are off.
      - serious
-     - The integrator now uses correlated double sampling with its summing node isolated in φ2. The strobe comes
-       first, at the rising edge, for about 16 ns, while the feedback switch and the transfer switch are still
-       closed, and φ2e opens 2.9 µs after the edge at tt (2.0 µs at fast_hot), once the kickback has settled.
-       The comparator takes vcm through an RC, so its kickback stays off the integrator's reference. sel passes
-       only during φ1 through latches.
-     - conversion_tt and conversion rows. The conversion bench prints ``strobe_to_p2e_us`` (end of the strobe to
-       φ2e opening) and ``sel_to_phi1_end_us`` (last sel change to the end of φ1).
+     - The integrator uses correlated double sampling with its summing node isolated in φ2. Every phase edge
+       follows a clock edge: at the rising edge fb opens, u closes and only then does the strobe fire, with the
+       comparator reading C_int's plates, and the sampling edge comes 10 µs later at the falling edge. The strobe's
+       charge on C_int's free plate returns when it falls, with fb closed, in the same cycle. sel passes only
+       during φ1 through latches.
+     - conversion_tt, conversion and conversion_mismatch rows. The conversion bench prints ``fb_to_strobe_ns``
+       (fb opening to the strobe) and ``sel_to_phi1_end_us`` (last sel change to the end of φ1).
    * - R4
      - dv changes on the edge that opens φ2, so part of a transfer goes uncounted.
      - serious
@@ -100,6 +100,89 @@ A second reading of the plan found one more case.
        wire loads, so the whole-circuit runs would see no capacitance on e1, e5 and the sel lines, and slow
        settling or sel coupling into the emitters in the real layout could pass every row.
      - serious
-     - When the core is drawn, the error and ratio benches run with their full limits on the extracted core,
-       and the whole-circuit runs use the extracted core, or its extracted loads in the parent deck.
-     - Not built yet: the drawn core and this rule are on the pending list.
+     - The error and ratio benches run with their full limits on the extracted core, and the whole-circuit runs
+       use it too: the models configuration names the layouts of unit_array and pnp_quad, and their schematics
+       carry no estimated wire loads.
+     - trimmed_error, dem_ratio, conversion and supply_shift on the extracted core. The configuration of the drawn
+       core signs off its DRC, LVS and dem_ratio, and its planted faults.
+
+A review of the first transistor cut
+------------------------------------
+
+The first cut at typical was read again with runs behind each finding: the netlists of every block, short
+whole-circuit transients at tt and fast_hot, the controller's sequences in Icarus, a CPU profile of the whole
+circuit, and the error and ratio benches at the corners and with other mismatch draws. C9 was found with a
+behavioural loop and belongs to the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - The error bench had no value at slow_cold and fast_hot. The cells' ``.nodeset`` lines held tt, 1.8 V,
+       25 °C voltages, Newton failed from them under mismatch, and the ``optran`` fallback left the supply at
+       zero for every later point.
+     - serious
+     - No starting guess in any cell. The error, ratio, startup and stability benches include guesses per
+       corner and temperature from power-up transients (``make guesses``), Newton runs with no stepping and no
+       transient operating point, every bench checks v(vdd) against the supply it applied, and no bench sets
+       ``.param vdd``. The whole-circuit decks power up from 0 V and need no guess.
+     - trimmed_error and untrimmed_error at tt, slow_cold and fast_hot, 20 samples each.
+   * - C2
+     - The conversion figure compared the count with the node voltages of the same run, so a stuck pointer, a
+       count that differs from the decisions or unsettled emitters passed.
+     - serious
+     - The conversion post script fails when the count differs from the cycles with dv low, when sel is not
+       one-hot in a cycle, or when the pointer leaves the controller's order (barrel or dem_mode), and prints
+       the settling of e1 and e5 over the last microsecond before each sampling edge.
+     - ``tests/test_conversion_post.py`` (a count that differs, a stuck pointer, two units on e1, dem order,
+       settling in either order). The project row conversion_mismatch, three seeded samples at tt.
+   * - C3
+     - A 96-cycle whole-circuit conversion cost 37 to 51 CPU-minutes, nearly all of it in the phase generator's
+       slow edges at trtol 1.
+     - serious
+     - Every phase edge now follows a clock edge, which is a breakpoint, through one short inverter chain, so
+       ``set xtrtol=7`` holds with no step cap. The bias chains are short, and res_xhigh_po is left in Rb and Rβ
+       only.
+     - ``make cpu``, written in the design notes. The whole of CI.
+   * - C4
+     - u opened at vcm and fb at vint, so their injections cancelled at one vint only.
+     - serious
+     - fb joins the summing node to C_int's free plate, so u and fb both open with the summing node at vcm plus
+       the offset. C_int hangs from vint.
+     - conversion and conversion_tt at every corner, conversion_mismatch.
+   * - C5
+     - The supply bench drove the controller's outputs at the corner's supply, not at the one it applied.
+     - moderate
+     - The controller's bridges scale with v(vdd).
+     - supply_shift at every corner.
+   * - C6
+     - The sel and dv latches powered up metastable, so e5 and vint sat far off before the first start.
+     - moderate
+     - The sel latches are transparent while run is low, the dv latch is reset until the first int_rst, and the
+       controller holds int_rst high from reset to the first start.
+     - The conversion post script fails when e1, e5 or vint before the start edge is off its running value.
+   * - C7
+     - Rβ cancels Q_b5's base current at 5·I_u in one unit, while core Q5 runs 1.25·I_u a unit.
+     - moderate
+     - The error bench prints beta_core and beta_bias. A density-matched bias moved the nominal trimmed error by
+       at most 0.003 °C at every corner, so the bias PNPs stay single units (design notes).
+     - beta_core and beta_bias in the error bench; trimmed_error at every corner.
+   * - C8
+     - The main job was silent for most of an hour and left 115 MB, the README had no pin tables, and its supply
+       current line was contradicted at fast_hot.
+     - minor
+     - Pin tables and run times in the README, a progress line, only the needed nodes saved, and the supply
+       current under 8 µA at every corner as a project row.
+     - README. supply_current_corners.
+   * - C9
+     - Barrel order still locks to the bitstream near μ = 7/12, about 7 °C above the range.
+     - moderate
+     - Not yet fixed: an order that still rotates every clock but is decorrelated from the bitstream is to be
+       compared with barrel order and dem_mode in the model, with the ratio bench's unit currents.
+     - Not built: the model is on the pending list.
