@@ -55,7 +55,7 @@ signoff: rtl layout
 # main job: a 96-cycle conversion of the whole circuit at typical, 25 C, with a progress line every 24 cycles
 conversion: rtl layout
 	$(PYTHON) -m alstherm.progress --watch 'build/signoff/alstherm_dem.sim.conversion/spec/conversion/*/run.log' \
-		-- $(SIGNOFF) sim $(CONFIG) conversion --corner tt
+		-- $(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 # A, B and alpha from the error bench at typical, committed with this target as their generator
 fit: layout
@@ -72,7 +72,7 @@ rotation-study: rtl
 
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
 cpu: rtl layout
-	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 clean:
 	rm -rf build spec
