@@ -11,15 +11,15 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
  clk 50 kHz --> alstherm_ctrl (SV) --> sel_in[5:0], int_rst, run, count[11:0], done
                    ^ dv                 |
   +-------------+  |     +--------------v--------------+       +--------------+
-  | ptat_bias   | vbp    | unit_array                  | out1  | pnp_quad     |
-  | PTAT/R, OTA +--vbpc->| 6 cascoded units, steering  +------>| e1 (1 unit)  |
-  | start-up    |        | unit k -> out1 when sel[k]  | out5  | e5 (5 units) |
+  | ptat_bias   | vbp    | unit_array (drawn)          | out1  | pnp_quad     |
+  | PTAT/R, OTA +--vbpc->| 6 cascoded units, steering  +------>| (drawn)      |
+  | start-up    |        | unit k -> out1 when sel[k]  | out5  | e1, e5       |
   +--+----------+        +-----------------------------+------>+--+-------+---+
      | nbias, vcm                                               | e1    | e5
   +--v----------------------------------------------------------v-------v---+
   | sc_integrator: Cdv = 16 Cu samples e1 then e5, Cbe = Cu samples e5 then  |
-  | vss, CDS integrator around int_ota; comparator (StrongARM + SR latch);   |
-  | phase_gen: phases, strobe, sel and dv latches --------------------- dv ->|
+  | vss, CDS integrator around int_ota; StrongARM comparator on C_int;       |
+  | phase_gen: every phase edge on a clock edge, sel and dv latches --- dv ->|
   +--------------------------------------------------------------------------+
 ```
 
@@ -99,29 +99,34 @@ conversion costs 37 to 50 CPU-minutes (see the design notes), against the 30 min
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, which runs the benches at the
-typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits
-(`signoff/alstherm_dem.limits.toml`, included by `signoff/alstherm_dem.toml`). Its last line is the verdict, and
-only SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints
-that list.
+typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits. Two
+configurations include them: `signoff/alstherm_dem.toml` (kind models) judges the whole front end, with the drawn
+core extracted, and `signoff/alstherm_core.toml` (kind analog) judges the drawn core alone, its DRC, LVS and
+rotation-averaged ratio, and the planted faults of the core. The last line of each run is the verdict, and only
+SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints that
+list.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
+| `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice decks of the sign-off benches, the controller include and the start-up post script |
-| `alstherm/` | gm/ID tables and sizing, the reading and its fit, and the benches' post scripts |
-| `tests/` | pytest, the controller testbenches, `cases/` and `fixtures/` |
-| `doc/` | design review table and design notes |
-| `signoff/` | the configuration, the copied limits and the pending list |
+| `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
+| `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
+| `doc/` | design review table, design notes, and the picture of the drawn core with its script |
+| `signoff/` | the two configurations, the copied limits and the pending list |
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make test` | pytest, then `signoff run signoff/alstherm_dem.toml` |
-| `make conversion` | the whole-circuit conversion at typical |
+| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml` and `signoff/alstherm_dem.toml` |
+| `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
+| `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
+| `make plot` | `doc/core_layout.png` from the GDS |
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
 | `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
