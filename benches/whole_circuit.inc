@@ -12,9 +12,10 @@ xafe vdd 0 clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 dv vi
 .control
 set num_threads=1
 * Every phase edge follows a clock edge, which is a breakpoint, so trtol 7 (which XSPICE would lower to
-* 1) and the default chgtol hold: over 24 cycles the bits matched a run with trtol 1, chgtol 1e-16 and a
-* 50 ns step cap, and vint agreed within 0.3 mV at every capture. reltol=1e-3 replaces the project's
-* 1e-4 here. KLU solves the equations about a quarter faster.
+* 1), the default chgtol and no step cap hold: in the 96-cycle conversion at tt all 96 bits matched a run
+* with trtol 1, chgtol 1e-16 and a 50 ns step cap, and vint agreed within 1.7 mV at every capture (0.03 C
+* in the reading), at a fifth of the CPU time. reltol=1e-3 replaces the project's 1e-4 here. KLU solves
+* the equations about a quarter faster.
 set xtrtol=7
 option method=gear reltol=1e-3 klu
 run
