@@ -12,7 +12,8 @@ The integrator uses correlated double sampling. The top plates of Cdv and Cbe st
 the switch u closes the OTA in unity gain, so sn sits at vcm plus the offset while the bottom plates sample e1
 and e5. In φ2 the switch fb joins sn to ci, the free plate of C_int, whose other plate hangs from vint, and only
 the selected bottom plate moves. u and fb both open with sn at vcm plus the offset, so their injections do not
-depend on vint (design review C4), and fb is a little wider than u (0.475 against 0.42 µm) so the two cancel.
+depend on vint (design review C4), and fb is a little wider than u (0.45 against 0.42 µm), which takes out most
+of the charge that the two leave behind.
 
 Every phase edge follows a clock edge, through three 3 ns delay stages (so that run from the controller is
 settled) and a chain of five taps a few hundred picoseconds apart:
@@ -154,7 +155,7 @@ rebuilt and the core was drawn.
        injection balance from hand runs of the first cycles with u at 0.84 µm: fb at 0.9, 1.0 and 1.1 µm gave
        −0.016, −0.077 and −0.14 fC a cycle against the ideal transfer, and 0.88 µm gave +0.005 fC after a VBE
        transfer and −0.012 fC after a ΔVBE transfer. The rebuilt integrator, with fb on the summing node, uses
-       0.42 and 0.475 µm and has 96° to 105° (Modulator timing).
+       0.42 and 0.45 µm and has 93° to 105° (Modulator timing).
    * - The reading moved by 0.32 °C at tt and 0.53 °C at slow_cold from 1.62 V to 1.98 V (sign-off run,
        supply bench, 24-cycle conversions), against 0.2 °C. At fast_hot it moved by 0.12 °C.
      - The charge error per cycle of about 1 fC described above, of which the kickback and the coupling into
@@ -260,8 +261,8 @@ rebuilt and the core was drawn.
      - The charge per cycle moves with the supply, −52 aC/V with fb at 0.475 µm and u at 0.42 µm. With equal
        widths it hardly moves (36.8 and 33.6 aC at 1.62 and 1.98 V) but sits at +35 aC, whose source was not
        found (neither more capacitance on vint nor a slower fb edge moves it).
-     - fb stays at 0.475 µm, which keeps the conversion error at tt and fast_hot near zero at the cost of this
-       shift.
+     - fb at 0.475 µm kept the conversion error at tt and fast_hot near zero at the cost of this shift. It is
+       0.45 µm since the crossed corner ff_rc_high (Crossed corners).
 
 Whole-circuit conversion
 ------------------------
@@ -379,6 +380,60 @@ alike, as in the planted steering fault) still has the names that the starting g
 
 The figures come from ``signoff run signoff/alstherm_core.toml`` (SIGNOFF PASS, DRC and LVS clean, dem_ratio
 5.000176 on the extracted core, both planted faults caught).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was also run at the crossings that the specification's ranges allow, outside the
+locked corners: ss at 70 °C and 1.62 V, ff at 70 °C and 1.62 V, ff at 0 °C and 1.98 V, and the passives against
+the transistors, ss with low resistors and capacitors and ff with high ones (``signoff sim`` with ``--at`` and a
+scratch configuration that added those corners). The bias, the core and the integrator's stability held
+everywhere but in two cases, and the modulator's conversion held everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Crossing
+     - Failure, and what mended it
+   * - startup
+     - ff, high res and cap, 1.98 V, 70 °C
+     - The bench's transient did not start from an unpowered circuit (second failures table). Mended by
+       ``uic``, then 0 %.
+   * - integrator_pm
+     - ss, low res and cap, 1.62 V, 0 °C
+     - 59.2° with the first integrator, against 60°. The rebuilt integrator has 94.3° there.
+   * - supply_shift
+     - ff, high res and cap, 25 °C
+     - 0.244 °C against 0.2 °C with fb at 0.475 µm. Mended by fb at 0.45 µm (attempts below).
+
+The three cases are kept as rows on two corners of the project's own, ss_rc_low and ff_rc_high, in
+``signoff/alstherm_dem.toml``: startup_crossed, integrator_pm_crossed, and every locked row that names no corners,
+supply_shift among them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt on the supply shift at ff_rc_high
+     - Figures
+     - Run
+   * - 1. fb 0.475 µm, u 0.42 µm
+     - supply shift 0.244 °C at ff_rc_high, 0.076 to 0.129 °C at the locked corners; conversion error −0.074 to
+       −0.179 °C at the locked corners and −0.140 °C at ff_rc_high
+     - ``signoff sim signoff/alstherm_dem.toml conversion supply --corner ss_rc_low,ff_rc_high --samples 0`` and
+       the same at the locked corners
+   * - 2. fb 0.42 µm, equal widths
+     - supply shift 0.012 to 0.140 °C, but the conversion error reached −0.378 °C at fast_hot. Missed.
+     - ``signoff sim signoff/alstherm_dem.toml conversion supply --corner tt,slow_cold,fast_hot,ff_rc_high
+       --samples 0`` on a copy
+   * - 3. fb 0.45 µm
+     - supply shift 0.005 to 0.162 °C, conversion error −0.144 to −0.238 °C. Met, and kept.
+     - the same command on a copy
+
+The shift at ff_rc_high stays at 0.14 °C even with equal widths, so most of it does not come from the two
+switches' widths, and the conversion error runs negative at every corner. Both point to a charge that the
+modulator leaves each cycle and that was not found (second failures table, last row).
 
 Rotation order
 --------------

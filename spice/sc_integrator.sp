@@ -46,11 +46,12 @@ xsbe5 bbe g_be_e5 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xsbes bbe g_be_vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Top-plate switches in lvt, since they pass vcm with the body at vss. u (sn to vint) and fb (sn to ci)
-* both open with sn at vcm plus the OTA's offset, so their injections do not depend on vint. fb is 13 %
+* both open with sn at vcm plus the OTA's offset, so their injections do not depend on vint. fb is 7 %
 * wider than u: with equal widths the charge per cycle sits 35 aC off at tt whatever the switch size, and
-* the extra width cancels it there. The price is a supply dependence of about 50 aC/V.
+* the extra width takes most of it out. More width cancels it at tt, but the supply dependence grows with
+* it and the reading moved by 0.24 C from 1.62 to 1.98 V at ff with high resistors and capacitors.
 xsu sn g_u vint vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsfb sn g_fb ci vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53
+xsfb sn g_fb ci vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.131 as=0.131 pd=1.48 ps=1.48
 xsrst ci g_rst vint vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 cwire_sn sn vss 10f
