@@ -268,9 +268,9 @@ Whole-circuit conversion
 ------------------------
 
 The 96-cycle conversion of the whole circuit, with the controller in d_cosim and the extracted core, gave these
-figures (``signoff sim signoff/alstherm_dem.toml conversion supply --corner tt,slow_cold,fast_hot -j 4`` on the
-merged tree). The conversion error compares the reading from the count and the residue with the reading of the
-mean node voltages that the capacitors sampled.
+figures in the sign-off run of ``bash .ci/run`` on a clean clone of commit b714c4d. The conversion error compares
+the reading from the count and the residue with the reading of the mean node voltages that the capacitors
+sampled, and the supply shift comes from the supply bench's two 24-cycle conversions at 25 °C.
 
 .. list-table::
    :header-rows: 1
@@ -280,32 +280,49 @@ mean node voltages that the capacitors sampled.
      - Reading
      - Conversion error
      - Supply current
-     - Supply shift (24 cycles)
+     - Supply shift
    * - tt, 1.8 V, 25 °C
      - 49
-     - 24.911 °C
-     - −0.074 °C
+     - 24.842 °C
+     - −0.144 °C
      - 5.36 µA
-     - 0.094 °C
-   * - slow_cold, 1.62 V, 0 °C
+     - 0.067 °C
+   * - slow_cold, ss, 1.62 V, 0 °C
      - 45
-     - −0.090 °C
-     - −0.179 °C
+     - −0.137 °C
+     - −0.227 °C
      - 4.21 µA
-     - 0.076 °C
-   * - fast_hot, 1.98 V, 70 °C
+     - 0.011 °C
+   * - fast_hot, ff, 1.98 V, 70 °C
      - 56
-     - 69.850 °C
-     - −0.122 °C
+     - 69.737 °C
+     - −0.235 °C
      - 7.64 µA
-     - 0.129 °C
+     - 0.083 °C
+   * - ss_rc_low, ss, 1.62 V, 0 °C, low res and cap
+     - 45
+     - −0.243 °C
+     - −0.169 °C
+     - 5.65 µA
+     - 0.036 °C
+   * - ff_rc_high, ff, 1.98 V, 70 °C, high res and cap
+     - 56
+     - 69.712 °C
+     - −0.238 °C
+     - 5.79 µA
+     - 0.162 °C
 
 At tt with three seeded mismatch samples (the project's row conversion_mismatch) the conversion error ran from
-−0.075 to +0.044 °C. The charge per cycle against the ideal transfer of the node voltages is +17 aC at tt,
-+36 aC at slow_cold and +24 aC at fast_hot (a scratch script on the conversion tables), above the 20 aC that the
-first cut reached at tt. At slow_cold vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the
-integrator with the real bias at ss and 0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles),
-and the row is met with 0.12 °C to spare.
+−0.160 to −0.029 °C in the same run. The conversion error is negative at every corner, a charge of 20 to 40 aC
+a cycle that the modulator leaves behind and whose source was not found (second failures table). At slow_cold
+vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the integrator with the real bias at ss
+and 0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles). With fb at 0.475 µm the errors
+were −0.074 to −0.179 °C at the three locked corners, but the supply shift at ff_rc_high was 0.244 °C (Crossed
+corners), so fb is 0.45 µm and every row is met with at least 0.06 °C to spare.
+
+The residue is read from vint just before fb opens after the reset cycle, while the reset switch is still
+closed, so the charge that the reset switch injects as it opens is counted in the conversion error, about
+0.01 °C by estimate.
 
 Starting guesses
 ----------------
@@ -533,9 +550,9 @@ rebuilt phase generator meets it (attempt 6). The attempts:
      - 143 s of CPU, 2.4 minutes, for the 96-cycle conversion at tt on the schematic core with the machine idle.
        Met.
      - ``make cpu``
-   * - The same design with the drawn core extracted
-     - CPU_EXTRACTED
-     - ``make cpu``
+   * - The same design with the drawn core extracted and fb at 0.45 µm
+     - 192 s of CPU, 3.2 minutes, with the machine idle. Met.
+     - ``make cpu`` on commit b714c4d
 
 The first cut's time went into the edges, not into the 50 ns cap. A hand run of the first 260 µs had 92 accepted
 time points per µs on average, with 100 to 220 points around each of the ten or so events of a cycle and only 20

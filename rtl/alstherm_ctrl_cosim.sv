@@ -37,7 +37,7 @@ module alstherm_ctrl_cosim (
         if (run) begin
             cycles <= cycles + 1;
             if (cycles % 24 == 0)
-                $display("progress: cycle %0d of the conversion at %0t ns", cycles, $time);
+                $display("progress: cycle %0d of the conversion", cycles);
         end else if (cycles != 0) begin
             $display("progress: conversion done after %0d cycles, count %0d", cycles, count);
             cycles <= 0;

@@ -1,8 +1,8 @@
 # alstherm_dem
 
 alstherm_dem is a substrate-PNP temperature-to-digital front end for the body-temperature channel of a wearable
-SoC on SKY130. It is meant to read within ±1.0 °C from 0 to 70 °C after one PTAT trim at 25 °C, drawing under
-8 µA from 1.62 to 1.98 V, with a 50 kHz clock from the system. A PTAT/R bias feeds a PNP pair through six
+SoC on SKY130. In simulation it reads within ±1.0 °C from 0 to 70 °C after one PTAT trim at 25 °C, and draws under 8 µA from
+1.62 to 1.98 V at every corner, with a 50 kHz clock from the system. A PTAT/R bias feeds a PNP pair through six
 cascoded unit sources that rotate every clock, so the 1:5 current ratio averages to exactly 5 over each group of
 six cycles. A first-order incremental switched-capacitor modulator digitises μ = α·ΔVBE/(VBE + α·ΔVBE), and a
 small SystemVerilog controller resets the integrator, steps the rotation and counts the bitstream.
@@ -59,42 +59,50 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 
 ## Results
 
-The figures below come from the sign-off runs of `bash .ci/run` on clean clones of commits 3778c3b and f13f590
-(8 cores, 2026-12-20, both SIGNOFF OPEN with every miss on the pending list, after 2799 s and 3302 s), read from
-their bench logs. The two runs gave the same figures.
-Every figure is from schematics, since nothing is drawn yet.
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit b714c4d (8 cores,
+2026-12-20, 12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
+a row of the model, the logic or the flow that is not built yet (see `signoff/pending`). unit_array and pnp_quad
+are drawn and every bench below simulates their extracted netlist, with the capacitance of their wiring. Every
+other block is a schematic.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
-| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.230 to 0.125 °C | tt, 20 mismatch samples (no value at slow_cold and fast_hot, see pending) |
-| Error before the trim (reported) | none | −0.455 to 0.734 °C | tt, 20 mismatch samples |
-| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0002 | tt, 25 °C, 30 samples |
-| Static current ratio, one phase (reported) | none | 4.949 to 5.050 (mean ± 3σ) | tt, 25 °C, 30 samples |
-| Bias current error 500 µs after the ramp | at most 1 % | 0 % | every corner, 0 and 70 °C, 1.62 V |
-| Bias loop phase margin | at least 60° | 69.9° to 76.1° | every corner, 0 and 70 °C |
-| Integrator phase margin | at least 60° | 71.3° to 101.2° | every corner, 0 and 70 °C |
-| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.0065 to 0.0168 °C | every corner, 25 °C, 24-cycle conversions |
-| Supply current | at most 8 µA | 5.54 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
-| Supply current at the other corners | 8 µA in the product summary, no locked row | 4.31 µA (slow_cold), 8.34 µA (fast_hot, 1.98 V, 70 °C, misses, see pending) | 96-cycle conversions |
-| 96-cycle conversion against its own node voltages | ±0.3 °C | +0.073 °C (reading 25.076 °C) | tt, 25 °C |
-| The same at the other corners | ±0.3 °C | +0.024 °C (slow_cold, 0 °C), +0.147 °C (fast_hot, 70 °C) | |
+| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.376 to 0.285 °C | tt, slow_cold and fast_hot, 20 mismatch samples each |
+| Error before the trim (reported) | none | −0.821 to 0.897 °C | the same runs |
+| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0001 to 5.0002 | tt, 25 °C, 30 samples |
+| Static current ratio, one phase (reported) | none | 4.951 to 5.054 (mean ± 3σ) | tt, 25 °C, 30 samples |
+| Bias current error 500 µs after the ramp to 1.62 V | at most 1 % | 0 to 0.0007 % | every corner, 0 and 70 °C |
+| Bias loop phase margin | at least 60° | 68.1° to 77.2° | every corner, 0 and 70 °C |
+| Integrator phase margin | at least 60° | 94.3° to 105.3° | every corner, 0 and 70 °C |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.011 to 0.162 °C | every corner, 25 °C, 24-cycle conversions |
+| Supply current | at most 8 µA | 5.36 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
+| Supply current at the other corners (project row) | at most 8 µA | 4.21 µA (slow_cold), 7.64 µA (fast_hot, 1.98 V, 70 °C) | 96-cycle conversions |
+| 96-cycle conversion against its own node voltages | ±0.3 °C | −0.144 °C at tt, −0.238 to −0.144 °C over every corner | no mismatch |
+| The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
+| Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
+| Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
 | Resolution, agreement, logic bench, flow | | no bench yet | |
+
+The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
+70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
+1.98 V, 70 °C, high res and cap), where an earlier design failed. The 0.3 °C stretch goal of the trimmed error is
+missed at slow_cold (−0.376 °C, two of 899 values).
 
 ## Quick start
 
-On a fresh machine of this kind (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 and
-the `signoff` command), run the main job, a 96-cycle conversion of the whole circuit at typical and 25 °C, which
-prints the count, the residue and the reading:
+On a fresh machine of this kind (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13,
+Magic, Netgen, KLayout and the `signoff` command), run the main job, a 96-cycle conversion of the whole circuit at
+typical and 25 °C, which prints a progress line every 24 cycles and then the count, the residue and the reading:
 
     make conversion
 
-and run the tests, pytest and then the whole sign-off:
+It takes about 3.5 minutes (192 s of CPU in `make cpu` on an idle machine). Then run the tests, pytest and the
+whole sign-off of both configurations:
 
     bash .ci/run
 
-`.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim, and
-calls `make test`. The whole run took 47 and 55 minutes on 8 cores in the runs above, because each whole-circuit
-conversion costs 37 to 50 CPU-minutes (see the design notes), against the 30 minutes that CI aims at.
+`.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
+layout of the core, and calls `make test`. It took 12 minutes on 8 cores in the run above.
 
 ## Sign-off
 
