@@ -29,6 +29,7 @@ vnrot7 nrot7 0 0
 vnrot8 nrot8 0 0
 vnrot9 nrot9 0 0
 
+.csparam supply_end={vdd}
 .tran 1u 2390u 0 20u uic
 .include whole_circuit.inc
 .end

@@ -31,6 +31,7 @@ vnrot7 nrot7 0 0
 vnrot8 nrot8 0 0
 vnrot9 nrot9 0 0
 
+.csparam supply_end={vhigh}
 .tran 1u 1750u 0 20u uic
 .include whole_circuit.inc
 .end

@@ -3,7 +3,7 @@
 
 xafe vdd 0 clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 dv vint e1 e5 alstherm_afe
 
-.save v(clk) v(run) v(dv) v(e1) v(e5) v(vint) i(vsup)
+.save v(vdd) v(clk) v(run) v(dv) v(e1) v(e5) v(vint) i(vsup)
 .save v(xafe.strobe) v(xafe.g_u) v(xafe.g_fb) v(xafe.g_dv_e5) v(xafe.g_be_vss)
 .save v(xafe.sel0) v(xafe.sel1) v(xafe.sel2) v(xafe.sel3) v(xafe.sel4) v(xafe.sel5)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
@@ -19,6 +19,13 @@ set num_threads=1
 set xtrtol=7
 option method=gear reltol=1e-3 klu
 run
+
+* the supply that the deck applied, at the end of the run
+let supply_last = v(vdd)[length(v(vdd)) - 1]
+if abs(supply_last - supply_end) > 1e-3
+  echo "Error: the supply ends at $&supply_last V, not at the applied $&supply_end V"
+  quit 1
+end
 
 set wr_vecnames
 set wr_singlescale
