@@ -268,7 +268,8 @@ Whole-circuit conversion
 ------------------------
 
 The 96-cycle conversion of the whole circuit, with the controller in d_cosim and the extracted core, gave these
-figures in the sign-off run of ``bash .ci/run`` on a clean clone of commit b714c4d. The conversion error compares
+figures in the sign-off run of ``bash .ci/run`` on a clean clone of commit e6da0e2, equal to those of the run on
+commit b714c4d. The conversion error compares
 the reading from the count and the residue with the reading of the mean node voltages that the capacitors
 sampled, and the supply shift comes from the supply bench's two 24-cycle conversions at 25 °C.
 

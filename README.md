@@ -59,8 +59,9 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit b714c4d (8 cores,
-2026-12-20, 12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit e6da0e2 (8 cores,
+2026-12-20, 16 minutes with other simulations sharing the machine), whose figures are equal, value for value, to
+those of the earlier clean-clone run of commit b714c4d (12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
 a row of the model, the logic or the flow that is not built yet (see `signoff/pending`). unit_array and pnp_quad
 are drawn and every bench below simulates their extracted netlist, with the capacitance of their wiring. Every
 other block is a schematic.
@@ -102,7 +103,8 @@ whole sign-off of both configurations:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
-layout of the core, and calls `make test`. It took 12 minutes on 8 cores in the run above.
+layout of the core, and calls `make test`. It took 12 minutes on an otherwise idle machine of 8 cores (commit b714c4d)
+and 16 minutes with other simulations running beside it (commit e6da0e2).
 
 ## Sign-off
 
