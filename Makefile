@@ -3,20 +3,35 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alstherm_dem.toml
+CORE_CONFIG := signoff/alstherm_core.toml
 RTL := rtl/alstherm_ctrl.sv rtl/alstherm_ctrl_cosim.sv
 COSIM := build/rtl/alstherm_ctrl_cosim.vvp
 GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
 FIT := alstherm/data/fit_typical.json
+LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl test pytest signoff conversion fit gmid rotation-study cpu clean
+.PHONY: all rtl layout plot test pytest signoff conversion fit guesses gmid rotation-study cpu clean
 
-all: rtl $(GMID)
+all: rtl layout $(GMID)
 
 rtl: $(COSIM)
 
 $(COSIM): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s alstherm_ctrl_cosim -o $@ $(RTL)
+
+# drawn bipolar core, GDS from the Magic script
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@for gds in $(LAYOUT); do test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds not written"; exit 1; }; done
+
+# picture of the drawn core, doc/core_layout.png
+plot: layout
+	klayout -zz -r doc/plot_core.py
 
 $(GMID):
 	$(PYTHON) -m alstherm.gmid
@@ -25,33 +40,39 @@ gmid:
 	$(PYTHON) -m alstherm.gmid
 
 # the README's test command: unit tests, then the whole sign-off
-test: rtl $(GMID)
+test: rtl layout $(GMID)
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-# main job: a 96-cycle conversion of the whole circuit at typical, 25 C
-conversion: rtl
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+# main job: a 96-cycle conversion of the whole circuit at typical, 25 C, with a progress line every 24 cycles
+conversion: rtl layout
+	$(PYTHON) -m alstherm.progress --watch 'build/signoff/alstherm_dem.sim.conversion/spec/conversion/*/run.log' \
+		-- $(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 # A, B and alpha from the error bench at typical, committed with this target as their generator
-fit:
-	mkdir -p build/fit
-	cp benches/spiceinit build/fit/.spiceinit
-	cd build/fit && ngspice -b ../../benches/error.sp > error.log
-	$(PYTHON) -m alstherm.fit build/fit/error_nodes.txt
+fit: layout
+	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 0 --out build/fit
+	$(PYTHON) -m alstherm.fit build/fit/spec/error/tt/error_nodes.txt
+
+# starting guesses of the bias and core at each corner, from power-up transients, committed with this
+# target as their generator
+guesses:
+	$(PYTHON) -m alstherm.guesses -j 3
 
 rotation-study: rtl
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
 
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
-cpu: rtl
-	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt
+cpu: rtl layout
+	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 clean:
 	rm -rf build spec

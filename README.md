@@ -1,8 +1,8 @@
 # alstherm_dem
 
 alstherm_dem is a substrate-PNP temperature-to-digital front end for the body-temperature channel of a wearable
-SoC on SKY130. It is meant to read within ±1.0 °C from 0 to 70 °C after one PTAT trim at 25 °C, drawing under
-8 µA from 1.62 to 1.98 V, with a 50 kHz clock from the system. A PTAT/R bias feeds a PNP pair through six
+SoC on SKY130. In simulation it reads within ±1.0 °C from 0 to 70 °C after one PTAT trim at 25 °C, and draws under 8 µA from
+1.62 to 1.98 V at every corner, with a 50 kHz clock from the system. A PTAT/R bias feeds a PNP pair through six
 cascoded unit sources that rotate every clock, so the 1:5 current ratio averages to exactly 5 over each group of
 six cycles. A first-order incremental switched-capacitor modulator digitises μ = α·ΔVBE/(VBE + α·ΔVBE), and a
 small SystemVerilog controller resets the integrator, steps the rotation and counts the bitstream.
@@ -11,84 +11,134 @@ small SystemVerilog controller resets the integrator, steps the rotation and cou
  clk 50 kHz --> alstherm_ctrl (SV) --> sel_in[5:0], int_rst, run, count[11:0], done
                    ^ dv                 |
   +-------------+  |     +--------------v--------------+       +--------------+
-  | ptat_bias   | vbp    | unit_array                  | out1  | pnp_quad     |
-  | PTAT/R, OTA +--vbpc->| 6 cascoded units, steering  +------>| e1 (1 unit)  |
-  | start-up    |        | unit k -> out1 when sel[k]  | out5  | e5 (5 units) |
+  | ptat_bias   | vbp    | unit_array (drawn)          | out1  | pnp_quad     |
+  | PTAT/R, OTA +--vbpc->| 6 cascoded units, steering  +------>| (drawn)      |
+  | start-up    |        | unit k -> out1 when sel[k]  | out5  | e1, e5       |
   +--+----------+        +-----------------------------+------>+--+-------+---+
      | nbias, vcm                                               | e1    | e5
   +--v----------------------------------------------------------v-------v---+
   | sc_integrator: Cdv = 16 Cu samples e1 then e5, Cbe = Cu samples e5 then  |
-  | vss, CDS integrator around int_ota; comparator (StrongARM + SR latch);   |
-  | phase_gen: phases, strobe, sel and dv latches --------------------- dv ->|
+  | vss, CDS integrator around int_ota; StrongARM comparator on C_int;       |
+  | phase_gen: every phase edge on a clock edge, sel and dv latches --- dv ->|
   +--------------------------------------------------------------------------+
 ```
 
+## Pins
+
+alstherm_afe is the analog macro. Every pin runs from the one supply, and its digital inputs swing from vss to vdd.
+
+| Pin | Direction | Level | What it does |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog and phase-generator supply |
+| vss | supply | 0 V | ground and substrate |
+| clk | input | CMOS | 50 kHz conversion clock; the strobe fires at its rising edge, and its falling edge is the sampling edge |
+| int_rst | input | CMOS | high shorts C_int, so vint returns to vcm |
+| run | input | CMOS | high lets the phases run transfers; low freezes the integrator closed, holding the residue |
+| sel_in[5:0] | input | CMOS, one-hot | unit source that feeds the small PNP in the next cycle; latched during φ1, transparent while run is low |
+| dv | output | CMOS | the latched comparator decision: high means the last transfer was ΔVBE (vint was above vcm) |
+| vint | output | about 0.6 to 1.0 V | integrator output, read at the end of a conversion as the residue |
+| e1, e5 | output | 0.5 to 0.75 V | emitters of the small and the large PNP, brought out for test; load them with no more than a probe |
+
+alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, with an asynchronous active-low reset.
+
+| Pin | Direction | Width | What it does |
+|---|---|---|---|
+| clk | input | 1 | the same 50 kHz clock as the macro |
+| rst_n | input | 1 | low returns to idle with run low and holds the integrator in reset until the first start |
+| start | input | 1 | sampled high at a rising edge starts a conversion; ignored while busy |
+| n_rot | input | 10 | rotations to convert, latched at start; 1 to 682 gives 6·n_rot cycles (682 gives 4092) |
+| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses barrel order |
+| dv | input | 1 | the macro's decision |
+| sel_in | output | 6 | one-hot rotation pointer to the macro |
+| int_rst | output | 1 | integrator reset, high in the first cycle of a conversion and from reset to the first start |
+| run | output | 1 | high for the N + 1 cycles of a conversion |
+| busy | output | 1 | equal to run |
+| done | output | 1 | high from the end of a conversion until the next start |
+| bad_length | output | 1 | with done, n_rot was 0 or above 682 and nothing was converted |
+| count | output | 12 | VBE transfers (cycles with dv low) of the last conversion |
+
 ## Results
 
-The figures below come from the sign-off runs of `bash .ci/run` on clean clones of commits 3778c3b and f13f590
-(8 cores, 2026-12-20, both SIGNOFF OPEN with every miss on the pending list, after 2799 s and 3302 s), read from
-their bench logs. The two runs gave the same figures.
-Every figure is from schematics, since nothing is drawn yet.
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit e6da0e2 (8 cores,
+2026-12-20, 16 minutes with other simulations sharing the machine), whose figures are equal, value for value, to
+those of the earlier clean-clone run of commit b714c4d (12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
+a row of the model, the logic or the flow that is not built yet (see `signoff/pending`). unit_array and pnp_quad
+are drawn and every bench below simulates their extracted netlist, with the capacitance of their wiring. Every
+other block is a schematic.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
-| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.230 to 0.125 °C | tt, 20 mismatch samples (no value at slow_cold and fast_hot, see pending) |
-| Error before the trim (reported) | none | −0.455 to 0.734 °C | tt, 20 mismatch samples |
-| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0002 | tt, 25 °C, 30 samples |
-| Static current ratio, one phase (reported) | none | 4.949 to 5.050 (mean ± 3σ) | tt, 25 °C, 30 samples |
-| Bias current error 500 µs after the ramp | at most 1 % | 0 % | every corner, 0 and 70 °C, 1.62 V |
-| Bias loop phase margin | at least 60° | 69.9° to 76.1° | every corner, 0 and 70 °C |
-| Integrator phase margin | at least 60° | 71.3° to 101.2° | every corner, 0 and 70 °C |
-| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.0065 to 0.0168 °C | every corner, 25 °C, 24-cycle conversions |
-| Supply current | at most 8 µA | 5.54 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
-| Supply current at the other corners | 8 µA in the product summary, no locked row | 4.31 µA (slow_cold), 8.34 µA (fast_hot, 1.98 V, 70 °C, misses, see pending) | 96-cycle conversions |
-| 96-cycle conversion against its own node voltages | ±0.3 °C | +0.073 °C (reading 25.076 °C) | tt, 25 °C |
-| The same at the other corners | ±0.3 °C | +0.024 °C (slow_cold, 0 °C), +0.147 °C (fast_hot, 70 °C) | |
+| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.376 to 0.285 °C | tt, slow_cold and fast_hot, 20 mismatch samples each |
+| Error before the trim (reported) | none | −0.821 to 0.897 °C | the same runs |
+| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0001 to 5.0002 | tt, 25 °C, 30 samples |
+| Static current ratio, one phase (reported) | none | 4.951 to 5.054 (mean ± 3σ) | tt, 25 °C, 30 samples |
+| Bias current error 500 µs after the ramp to 1.62 V | at most 1 % | 0 to 0.0007 % | every corner, 0 and 70 °C |
+| Bias loop phase margin | at least 60° | 68.1° to 77.2° | every corner, 0 and 70 °C |
+| Integrator phase margin | at least 60° | 94.3° to 105.3° | every corner, 0 and 70 °C |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.011 to 0.162 °C | every corner, 25 °C, 24-cycle conversions |
+| Supply current | at most 8 µA | 5.36 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
+| Supply current at the other corners (project row) | at most 8 µA | 4.21 µA (slow_cold), 7.64 µA (fast_hot, 1.98 V, 70 °C) | 96-cycle conversions |
+| 96-cycle conversion against its own node voltages | ±0.3 °C | −0.144 °C at tt, −0.238 to −0.144 °C over every corner | no mismatch |
+| The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
+| Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
+| Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
 | Resolution, agreement, logic bench, flow | | no bench yet | |
+
+The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
+70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
+1.98 V, 70 °C, high res and cap), where an earlier design failed. The 0.3 °C stretch goal of the trimmed error is
+missed at slow_cold (−0.376 °C, two of 895 values).
 
 ## Quick start
 
-On a fresh machine of this kind (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 and
-the `signoff` command), run the main job, a 96-cycle conversion of the whole circuit at typical and 25 °C, which
-prints the count, the residue and the reading:
+On a fresh machine of this kind (Debian with the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13,
+Magic, Netgen, KLayout and the `signoff` command), run the main job, a 96-cycle conversion of the whole circuit at
+typical and 25 °C, which prints a progress line every 24 cycles and then the count, the residue and the reading:
 
     make conversion
 
-and run the tests, pytest and then the whole sign-off:
+It takes about 3.5 minutes (192 s of CPU in `make cpu` on an idle machine). Then run the tests, pytest and the
+whole sign-off of both configurations:
 
     bash .ci/run
 
-`.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim, and
-calls `make test`. The whole run took 47 and 55 minutes on 8 cores in the runs above, because each whole-circuit
-conversion costs 37 to 50 CPU-minutes (see the design notes), against the 30 minutes that CI aims at.
+`.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
+layout of the core, and calls `make test`. It took 12 minutes on an otherwise idle machine of 8 cores (commit b714c4d)
+and 16 minutes with other simulations running beside it (commit e6da0e2).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, which runs the benches at the
-typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits
-(`signoff/alstherm_dem.limits.toml`, included by `signoff/alstherm_dem.toml`). Its last line is the verdict, and
-only SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints
-that list.
+typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits. Two
+configurations include them: `signoff/alstherm_dem.toml` (kind models) judges the whole front end, with the drawn
+core extracted, and `signoff/alstherm_core.toml` (kind analog) judges the drawn core alone, its DRC, LVS and
+rotation-averaged ratio, and the planted faults of the core. The last line of each run is the verdict, and only
+SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints that
+list.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
+| `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice decks of the sign-off benches, the controller include and the start-up post script |
-| `alstherm/` | gm/ID tables and sizing, the reading and its fit, and the benches' post scripts |
-| `tests/` | pytest, the controller testbenches, `cases/` and `fixtures/` |
-| `doc/` | design review table and design notes |
-| `signoff/` | the configuration, the copied limits and the pending list |
+| `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
+| `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
+| `doc/` | design review table, design notes, and the picture of the drawn core with its script |
+| `signoff/` | the two configurations, the copied limits and the pending list |
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make test` | pytest, then `signoff run signoff/alstherm_dem.toml` |
-| `make conversion` | the whole-circuit conversion at typical |
+| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml` and `signoff/alstherm_dem.toml` |
+| `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
+| `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
+| `make plot` | `doc/core_layout.png` from the GDS |
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
+| `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
 | `make rotation-study` | the rotation-order study of the design review's finding R2 |
 | `make cpu` | CPU time of the whole-circuit conversion at typical |
