@@ -73,5 +73,11 @@ meas tran i_500us find i_unit at=500u
 meas tran i_600us find i_unit at=600u
 echo "i_500us $&i_500us" >> startup_points.txt
 echo "i_600us $&i_600us" >> startup_points.txt
+
+* unit current against time for the datasheet, on the transient's own 0.5 us grid
+linearize i_unit
+set wr_vecnames
+set wr_singlescale
+wrdata startup_current.txt i_unit
 .endc
 .end
