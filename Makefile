@@ -10,8 +10,9 @@ GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
 FIT := alstherm/data/fit_typical.json
 LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RUN ?= build/signoff
 
-.PHONY: all rtl layout plot test pytest signoff conversion fit guesses gmid rotation-study cpu clean
+.PHONY: all rtl layout plot datasheet test pytest signoff conversion fit guesses gmid rotation-study cpu clean
 
 all: rtl layout $(GMID)
 
@@ -32,6 +33,10 @@ $(LAYOUT) &: layout/core.tcl
 # picture of the drawn core, doc/core_layout.png
 plot: layout
 	klayout -zz -r doc/plot_core.py
+
+# datasheet table, worked example and plots from a finished sign-off run of both configurations
+datasheet:
+	$(PYTHON) -m alstherm.datasheet $(RUN)
 
 $(GMID):
 	$(PYTHON) -m alstherm.gmid
