@@ -124,7 +124,7 @@ list.
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
 | `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
-| `doc/` | design review table, design notes, and the picture of the drawn core with its script |
+| `doc/` | datasheet, design review table, design notes, and the picture of the drawn core with its script |
 | `signoff/` | the two configurations, the copied limits and the pending list |
 
 ## Make targets
@@ -135,6 +135,7 @@ list.
 | `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
 | `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
 | `make plot` | `doc/core_layout.png` from the GDS |
+| `make datasheet` | the datasheet's table, worked example and plots from the sign-off run in `build/signoff` (`RUN=folder` for another) |
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
 | `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
