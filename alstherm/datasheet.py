@@ -83,7 +83,6 @@ class Value:
     row: str
     where: str
     value: float
-    netlist: str
 
     @property
     def corner(self):
@@ -115,10 +114,14 @@ def load_config(root, name):
     corners, locked_corners, benches, rows = {}, [], {}, []
     for part, locked in parts:
         for corner in part.get("corner", []):
+            if not {"name", "process", "vdd", "temp"} <= corner.keys():
+                raise BadRun(f"a [[corner]] of {name} lacks its name, process, vdd or temp")
             corners[corner["name"]] = corner
             if locked:
                 locked_corners.append(corner["name"])
         for bench in part.get("bench", []):
+            if "name" not in bench:
+                raise BadRun(f"a [[bench]] of {name} has no name")
             benches[bench["name"]] = "deck" if "deck" in bench else "command"
         for spec in part.get("spec", []):
             try:
@@ -160,7 +163,7 @@ def read_values(path):
             raise BadRun(f"{path}:{number}: {record[2]!r} is not a number") from None
         if not math.isfinite(value):
             raise BadRun(f"{path}:{number}: the value is {record[2]}")
-        values.append(Value(record[0], record[1], value, record[4]))
+        values.append(Value(record[0], record[1], value))
     return values
 
 
