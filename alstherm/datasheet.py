@@ -712,7 +712,7 @@ def corner_colors(config):
     return {corner: f"C{index}" for index, corner in enumerate(config.corners)}
 
 
-def save(plt, figure, path):
+def png(plt, figure):
     """PNG in a palette of 64 colours, which keeps each plot to a few tens of kB."""
     from PIL import Image
 
@@ -722,7 +722,9 @@ def save(plt, figure, path):
     plt.close(figure)
     buffer.seek(0)
     image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
-    image.save(path, optimize=True)
+    output = io.BytesIO()
+    image.save(output, format="png", optimize=True)
+    return output.getvalue()
 
 
 def limit_lines(axis, row, style="--"):
@@ -731,7 +733,7 @@ def limit_lines(axis, row, style="--"):
             axis.axhline(bound, color="k", lw=0.8, ls=style)
 
 
-def plot_error(run, path):
+def plot_error(run):
     plt, dem = pyplot(), run.configs[FRONT_END]
     curves, colors = error_curves(run), corner_colors(dem)
     row = next(row for row in dem.rows if row.figure == "error.trimmed_error_c" and not row.stretch)
@@ -750,10 +752,10 @@ def plot_error(run, path):
         limit_lines(axes[1], stretch, ":")
     axes[0].set_ylabel("Error (°C)")
     axes[1].legend(loc="lower left")
-    save(plt, figure, path)
+    return png(plt, figure)
 
 
-def plot_ratio(run, path):
+def plot_ratio(run):
     plt, dem = pyplot(), run.configs[FRONT_END]
     rotated, static, bands = ratio_samples(run)
     row = next(row for row in dem.rows if row.figure == "ratio.ratio_dem")
@@ -771,10 +773,10 @@ def plot_ratio(run, path):
         axis.ticklabel_format(axis="y", useOffset=False)
     axes[0].set_ylabel("I(e5)/I(e1)")
     axes[1].legend(loc="lower right")
-    save(plt, figure, path)
+    return png(plt, figure)
 
 
-def plot_startup(run, path):
+def plot_startup(run):
     plt, dem = pyplot(), run.configs[FRONT_END]
     starts, colors = startup_curves(run), corner_colors(dem)
     temps = sorted({start[1] for start in starts})
@@ -791,10 +793,10 @@ def plot_startup(run, path):
         axis.set_ylim(0, top)
         axis.legend(loc="lower right", fontsize=6)
     axes[0][0].set_ylabel("Unit current (nA)")
-    save(plt, figure, path)
+    return png(plt, figure)
 
 
-def plot_supply(run, path):
+def plot_supply(run):
     plt, dem = pyplot(), run.configs[FRONT_END]
     currents, colors = supply_currents(run), corner_colors(dem)
     limits = [row.maximum for row in dem.rows if row.figure == "conversion.idd_ua" and row.maximum is not None]
@@ -814,33 +816,28 @@ def plot_supply(run, path):
     axis.set_ylim(0, 1.15 * highest)
     axis.set_xticks(range(len(names)), names)
     axis.set_ylabel("Supply current (µA)")
-    save(plt, figure, path)
+    return png(plt, figure)
 
 
 PLOTTERS = {"error": plot_error, "ratio": plot_ratio, "startup": plot_startup, "supply": plot_supply}
 
 
-def plot_all(run, out):
-    Path(out).mkdir(parents=True, exist_ok=True)
-    paths = []
-    for key, plot in PLOTTERS.items():
-        paths.append(Path(out) / PLOTS[key])
-        plot(run, paths[-1])
-    return paths
+def plot_all(run):
+    return {PLOTS[key]: plot(run) for key, plot in PLOTTERS.items()}
 
 
 # Entry
 
 def build(run_folder, root, out, commit):
+    """Every output in memory first, so a run that fails anywhere leaves the old ones in place."""
     run = load_run(run_folder, root)
+    outputs = {TABLE_FILE: figures_rst(run, commit).encode(), EXAMPLE_FILE: example_rst(run, root, commit).encode()}
+    outputs |= plot_all(run)
     out = Path(out)
-    texts = {TABLE_FILE: figures_rst(run, commit), EXAMPLE_FILE: example_rst(run, root, commit)}
     out.mkdir(parents=True, exist_ok=True)
-    written = plot_all(run, out)
-    for name, text in texts.items():
-        (out / name).write_text(text)
-        written.append(out / name)
-    return written
+    for name, data in outputs.items():
+        (out / name).write_bytes(data)
+    return [out / name for name in outputs]
 
 
 def main(argv=None):

@@ -196,6 +196,7 @@ def test_missing_startup_waveform_fails(case):
     (dem_spec(case) / "startup" / "tt_temp_70_vdd_1.62" / "startup_current.txt").unlink()
     with pytest.raises(datasheet.BadRun, match="startup_current.txt"):
         datasheet.build(case / "run", case, case / "doc", COMMIT)
+    assert not (case / "doc").exists()
 
 
 def test_garbled_startup_waveform_fails(case):
