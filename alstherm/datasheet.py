@@ -783,9 +783,10 @@ def plot_startup(run):
     # the point at time zero, where uic leaves a spike in the ammeters, is kept out of the scale
     top = 1.1e9 * max(float(np.max(start[4][1:])) for start in starts)
     figure, axes = plt.subplots(1, len(temps), figsize=(7.5, 2.6), sharey=True, squeeze=False)
+    lowest = min(start[2] for start in starts)
     for corner, temp, vdd, time, current, reference in starts:
         axes[0][temps.index(temp)].plot(time * 1e6, current * 1e9, color=colors[corner], lw=0.9,
-                                         label=f"{corner}, {vdd:g} V")
+                                         ls="-" if vdd == lowest else "--", label=f"{corner}, {vdd:g} V")
     for axis, temp in zip(axes[0], temps):
         axis.axvline(500, color="k", lw=0.8, ls="--")
         axis.set_title(f"{temp:g} °C")
