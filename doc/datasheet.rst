@@ -185,7 +185,7 @@ Operating conditions
    * - Supply ramp at power-up
      - 10 µs from 0 V
      - As in the start-up row
-   * - Wait from power-up to the first start
+   * - Wait from the start of the supply ramp to the first start
      - at least 500 µs
      - The start-up row holds the bias current within 1 % by then at every corner
    * - Load on dv
@@ -196,8 +196,8 @@ Operating conditions
      - Verified unloaded. Any current drawn from e1 or e5 shifts VBE and so the reading.
 
 The controller's outputs must settle soon after the rising clock edge. phase_gen waits about 10 ns after each
-clock edge before it acts on run, and a run that falls after φ1 has begun would corrupt the residue. In the
-testbenches run, sel_in and int_rst change 2 to 3 ns after clk crosses half supply. The controller reads dv at
+clock edge before it acts on run, and a run that falls after φ1 has begun would corrupt the residue. In every
+testbench the controller's run, sel_in and int_rst change 2 to 3 ns after clk crosses half supply. The controller reads dv at
 the next rising edge, about 20 µs after the decision, so dv has no timing constraint of note.
 
 From reset to the first start the controller holds int_rst high, so vint sits at vcm and the emitters at their
@@ -267,8 +267,8 @@ vint at the end less vint at the end of the reset cycle:
 
 The product output is the count alone, μ = n/N, and the example below gives the size of one count of a
 4092-cycle conversion. The residue is brought out for test and for short conversions, such as the 96-cycle
-runs of the testbenches. Using it needs VBE + 16·ΔVBE, which is close to a bandgap voltage and moves little with
-temperature.
+runs of the testbenches. Using it needs VBE + 16·ΔVBE, which is close to a bandgap voltage (the example gives
+the testbench's value).
 
 From μ we form X = VBE/ΔVBE with the capacitor ratio, and the temperature with the fit:
 
@@ -302,8 +302,8 @@ Layout
 ------
 
 Only the bipolar core is drawn. unit_array and pnp_quad are laid out in Magic (``make layout``), their DRC and
-LVS results are in the table above, and every testbench simulates their extracted netlist. The other blocks of alstherm_afe exist as
-schematics only, so the macro has no layout, abstract or LEF yet.
+LVS results are in the table above, and every testbench that contains them simulates their extracted netlist.
+The other blocks of alstherm_afe exist as schematics only, so the macro has no layout, abstract or LEF yet.
 
 .. figure:: core_layout.png
 
