@@ -714,7 +714,7 @@ def corner_colors(config):
 
 def png(plt, figure):
     """PNG in a palette of 64 colours, which keeps each plot to a few tens of kB."""
-    from PIL import Image
+    from PIL import Image, PngImagePlugin
 
     figure.tight_layout()
     buffer = io.BytesIO()
@@ -722,8 +722,10 @@ def png(plt, figure):
     plt.close(figure)
     buffer.seek(0)
     image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "python3 -m alstherm.datasheet (make datasheet), from a sign-off run")
     output = io.BytesIO()
-    image.save(output, format="png", optimize=True)
+    image.save(output, format="png", optimize=True, pnginfo=info)
     return output.getvalue()
 
 

@@ -89,6 +89,7 @@ def test_whole_output(case, tmp_path):
     for name in datasheet.PLOTS.values():
         data = (out / name).read_bytes()
         assert data.startswith(b"\x89PNG") and 1000 < len(data) < 60_000
+        assert b"alstherm.datasheet" in data
 
 
 # worked example
