@@ -87,7 +87,7 @@ other block is a schematic.
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
 1.98 V, 70 °C, high res and cap), where an earlier design failed. The 0.3 °C stretch goal of the trimmed error is
-missed at slow_cold (−0.376 °C, two of 895 values).
+missed at slow_cold (−0.376 °C, at two of the 900 points of the mismatch sweeps, 60 runs of 15 temperatures).
 
 ## Quick start
 
