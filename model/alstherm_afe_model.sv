@@ -19,7 +19,7 @@ module alstherm_afe_model (
     localparam real KELVIN = 273.15;
     localparam real PHASE_DELAY = 10.0;
     localparam real DECISION_DELAY = 20.0;
-    localparam integer PARAMETERS = 29;
+    localparam integer PARAMETERS = 28;
 
     // parameters, typical values at 25 C until a file replaces them
     real temperature_c = 25.0;
@@ -42,10 +42,9 @@ module alstherm_afe_model (
     real emission = 1.0;
     real is_q1_a = 2.97e-17;
     real is_q5_a = 2.97e-17;
-    real noise_e1_v = 0.0;
-    real noise_e5_v = 0.0;
-    real noise_sn1_v = 0.0;
-    real noise_sn2_v = 0.0;
+    real noise_vbe_v = 0.0;
+    real noise_dvbe_v = 0.0;
+    real noise_sn_v = 0.0;
 
     integer seed = 1;
     bit noise_on = 1'b1;
@@ -55,7 +54,6 @@ module alstherm_afe_model (
     bit phase1 = 1'b0;
     bit armed = 1'b0;
     logic [5:0] sel = 6'b000001;
-    real sn_sampled;
     real e1_sampled;
     real e5_sampled;
 
@@ -153,10 +151,9 @@ module alstherm_afe_model (
         else if (name == "emission") begin emission = value; return 22; end
         else if (name == "is_q1_a") begin is_q1_a = value; return 23; end
         else if (name == "is_q5_a") begin is_q5_a = value; return 24; end
-        else if (name == "noise_e1_v") begin noise_e1_v = value; return 25; end
-        else if (name == "noise_e5_v") begin noise_e5_v = value; return 26; end
-        else if (name == "noise_sn1_v") begin noise_sn1_v = value; return 27; end
-        else if (name == "noise_sn2_v") begin noise_sn2_v = value; return 28; end
+        else if (name == "noise_vbe_v") begin noise_vbe_v = value; return 25; end
+        else if (name == "noise_dvbe_v") begin noise_dvbe_v = value; return 26; end
+        else if (name == "noise_sn_v") begin noise_sn_v = value; return 27; end
         return -1;
     endfunction
 
@@ -166,7 +163,7 @@ module alstherm_afe_model (
             "cbe_f", "cint_f", "csn_f", "rb_ohm", "bias_dvbe_v", "bias_offset_v", "beta_bias",
             "mirror_ratio", "unit_error0", "unit_error1", "unit_error2", "unit_error3",
             "unit_error4", "unit_error5", "beta_q1", "beta_q5", "emission", "is_q1_a", "is_q5_a",
-            "noise_e1_v", "noise_e5_v", "noise_sn1_v", "noise_sn2_v"};
+            "noise_vbe_v", "noise_dvbe_v", "noise_sn_v"};
         return names[index];
     endfunction
 
@@ -254,21 +251,22 @@ module alstherm_afe_model (
         if (phase1)
             transfer();
 
+    // The emitters' noise is drawn once a cycle, so that a capacitor that stays on its emitter moves no
+    // charge. VBE noise moves both emitters, and dVBE noise moves e1 alone.
     task automatic transfer();
-        real e1_end, e5_end, sn_end, bottom_dv, bottom_be, moved;
+        real vbe_noise, e1, e5, bottom_dv, bottom_be, moved;
         phase1 = 1'b0;
-        e1_sampled = e1_volts(sel) + noise(noise_e1_v);
-        e5_sampled = e5_volts(sel) + noise(noise_e5_v);
-        sn_sampled = noise(noise_sn1_v);
-        e1_end = e1_volts(sel) + noise(noise_e1_v);
-        e5_end = e5_volts(sel) + noise(noise_e5_v);
-        sn_end = noise(noise_sn2_v);
+        vbe_noise = noise(noise_vbe_v);
+        e5 = e5_volts(sel) + vbe_noise;
+        e1 = e1_volts(sel) + vbe_noise - noise(noise_dvbe_v);
+        e1_sampled = e1;
+        e5_sampled = e5;
 
         // dVBE transfer: Cdv from e1 to e5, Cbe stays on e5; VBE transfer: Cbe from e5 to vss
-        bottom_dv = dv ? e5_end : e1_end;
-        bottom_be = dv ? e5_end : 0.0;
-        moved = -cdv_f * (bottom_dv - e1_sampled) - cbe_f * (bottom_be - e5_sampled)
-                + summing_capacitance() * (sn_end - sn_sampled) + ktc_charge(dv ? cdv_f : cbe_f);
+        bottom_dv = dv ? e5 : e1;
+        bottom_be = dv ? e5 : 0.0;
+        moved = -cdv_f * (bottom_dv - e1) - cbe_f * (bottom_be - e5) + summing_capacitance() * noise(noise_sn_v)
+                + ktc_charge(dv ? cdv_f : cbe_f);
         charge = (charge + moved) / (1.0 + leak());
 
         if (int_rst === 1'b1 || !armed)
