@@ -10,34 +10,39 @@
 
 xota vdd vss vcm sn out nbias int_ota
 
-* Cdv, 16 unit capacitors of 100 fF, top plate (c0) on sn
-xcdv0 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv1 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv2 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv3 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv4 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv5 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv6 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv7 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv8 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv9 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv10 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv11 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv12 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv13 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv14 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv15 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* Cu, the unit of every capacitor below: a square cap_mim_m3_1 whose side gives cu at the kit's typical
+* densities (2 fF/um2 of area, 0.19 fF/um of edge, sides 25 nm short of drawn), on the 5 nm grid
+.param cu=100f
+.param cu_side={floor(200 * ((sqrt(0.5776 + 8e15 * cu) - 0.76) / 4 + 0.025) + 0.5) / 200}
+
+* Cdv, 16 units, top plate (c0) on sn
+xcdv0 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv1 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv2 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv3 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv4 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv5 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv6 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv7 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv8 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv9 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv10 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv11 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv12 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv13 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv14 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv15 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
 
 * Cbe, one unit
-xcbe sn bbe sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcbe sn bbe sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
 
 * C_int, 6 units from ci to vint
-xcint0 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint1 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint2 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint3 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint4 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint5 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint0 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint1 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint2 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint3 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint4 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint5 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
 
 * bottom-plate switches
 xsdv1 bdv g_dv_e1 e1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
