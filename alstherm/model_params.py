@@ -400,7 +400,7 @@ def cds_noise(frequency, first, second, delay=0.5 / CLOCK_HZ):
     Far above 1/delay the cross term averages out, so it is summed only up to CDS_CROSS_HZ.
     """
     top = min(CDS_CROSS_HZ, frequency[-1])
-    grid = np.arange(frequency[0], top, 1 / delay / 40)
+    grid = np.union1d(np.arange(frequency[0], top, 1 / delay / 40), np.geomspace(frequency[0], top, 2000))
     first_low, second_low = spectrum_at(frequency, first, grid), spectrum_at(frequency, second, grid)
     low = np.trapezoid(first_low + second_low - 2 * np.sqrt(first_low * second_low) * np.cos(2 * np.pi * grid * delay), grid)
     high = integrate(frequency, first + second, top, frequency[-1])

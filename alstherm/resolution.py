@@ -9,7 +9,7 @@ import numpy as np
 from . import model_conversion, model_params, reading
 
 ROTATIONS = 682
-SEEDS = range(1, 31)
+SEEDS = range(1, 61)
 
 
 def temperature(fit, mu):
