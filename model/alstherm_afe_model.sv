@@ -42,6 +42,8 @@ module alstherm_afe_model (
     real emission = 1.0;
     real is_q1_a = 2.97e-17;
     real is_q5_a = 2.97e-17;
+    // white per-cycle equivalents of the emitters' noise over a 4092-cycle reading, and the summing
+    // node's change from the sampling edge to the end of phi2
     real noise_vbe_v = 0.0;
     real noise_dvbe_v = 0.0;
     real noise_sn_v = 0.0;
@@ -119,6 +121,8 @@ module alstherm_afe_model (
         return sigma * gaussian();
     endfunction
 
+    // kT/C of the capacitor that transfers, at the sampling edge and at the end of phi2. The summing
+    // node's noise from .noise already holds the switches' share of it, so this errs on the high side.
     function automatic real ktc_charge(input real capacitance);
         return noise($sqrt(2.0 * BOLTZMANN * (temperature_c + KELVIN) * capacitance));
     endfunction
