@@ -487,6 +487,105 @@ here match far better than σ = 0.5 % (the ratio bench's static ratio has σ = 0
 0.34 % per unit), but dem_mode is the order that removes the lock, and it should become the default once the
 model can show the effect on the error row.
 
+Real-number model
+-----------------
+
+``model/alstherm_afe_model.sv`` models alstherm_afe cycle for cycle and runs with the controller in Icarus. It
+follows phase_gen's edges about 10 ns after the clock's: at a rising edge with run high, φ1 begins and the
+comparator decides on the charge of C_int, and at the falling edge the capacitors sample and the one that dv
+chose transfers. The sel latches pass sel_in in φ1 and while run is low, the dv latch is held low until the first
+int_rst, and C_int is shorted while int_rst is high, so the controller gives the same count as on transistors (49
+of 96 at tt, 25 °C, in a hand run from tt parameters, as in the whole-circuit run). vint is in volts. It sits at vcm plus the OTA's offset in φ1 and
+during the reset, and moves by the charge over C_int in φ2, so the residue is read as on the macro.
+
+The charge of a cycle is that of the two bottom plates, ``−Cdv·(bottom − e1) − Cbe·(bottom − e5)``, and the OTA's
+finite gain A divides the new charge by ``1 + (Cdv + Cbe + Csn)/(C_int·(1 + A))``, a leak toward vcm. The emitters
+come from the unit currents, ``VBE = n·VT·ln(I·β/(β + 1)/IS)``, with each unit current the bias current
+``(ΔVBE_b + Vos)/Rb·(β_b + 1)/β_b`` times the mirror ratio and the unit's own error. The rotation is whatever
+sel_in holds, so the model does not depend on the controller's order.
+
+``alstherm/model_params.py`` makes the parameters file inside a command bench, from block runs at the corner
+and temperature with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn core is simulated extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - unit currents, e1 and e5 of the six phases, vcm
+     - operating points of the bias and core as in the error and ratio benches (guesses per corner, no
+       stepping, v(vdd) and the bias checked)
+   * - β of Q1 and Q5, emission coefficient
+     - single units beside the core fed a quarter of i(out1) and of i(out5)
+   * - ΔVBE_b, Rb, β_b, the bias OTA's offset
+     - the same operating points. The bias relation must give Q_b1's current within 1 %.
+   * - IS of Q1 and Q5
+     - fitted so that the model's emitters land on the six phases', within 5 µV (under 0.0001 µV in the runs)
+   * - Cdv, Cbe, C_int, the rest on the summing node
+     - the capacitors of sc_integrator, sorted by their nets and valued by ngspice at the corner
+   * - OTA gain and offset
+     - operating points of the integrator in φ1 and in φ2 with vint moved ±0.1 V by a 1 GΩ path
+   * - comparator offset
+     - the comparator alone, inp bisected to where it tips, in 40 ns transients of 20 ps steps (with 2 ns steps
+       the decisions near the offset came out at random)
+   * - noise
+     - .noise of the bias and core, and of the integrator in φ1 and φ2
+
+ngspice has no periodic noise analysis, so the noise is an estimate from .noise, applied in the model as seeded
+random numbers each cycle. VBE and ΔVBE (taken as e5 − e1, so that the bias's noise on both emitters does not
+count twice) are weighted by the sinc of a 4092-cycle average from 1 Hz up, with the noise above half the clock
+aliased, and turned into white per-cycle figures that give the same average. The summing node's noise is
+taken as the change from the sampling edge to the end of φ2, from the spectra of both phases, so CDS removes
+what is slow. kT/C of the transferring capacitor is added on top, although the switches' noise is already in
+the summing node's spectrum. res_xhigh_po is silent in .noise (its body is a behavioural resistor), so the
+noise decks place beside each Rb segment and Rβ a resistor of its value and a VCCS of minus its conductance.
+A deck of one res_high_po checks that the kit's linear poly resistor makes 4kTR.
+
+The resolution bench (``python3 -m alstherm.resolution``) converts 4092 cycles once without noise and with
+seeds 1 to 60. resolution_c is the rms of the reading from the count alone against the noise-free reading from
+count and residue, so quantisation counts, and resolution_residue_c is the same from count and residue. The
+figures of ``signoff sim signoff/alstherm_dem.toml resolution --corner X`` on commit 09015f8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - resolution_c
+     - resolution_residue_c
+     - Summing node, ΔVBE, VBE (per cycle)
+     - OTA gain
+   * - tt, 25 °C
+     - 0.0916 °C
+     - 0.0784 °C
+     - 566, 623, 569 µV
+     - 83.4 dB
+   * - slow_cold, 0 °C
+     - 0.1009 °C, missed
+     - 0.0852 °C
+     - 547, 631, 562 µV
+     - 82.4 dB
+   * - fast_hot, 70 °C
+     - 0.0904 °C
+     - 0.0884 °C
+     - 686, 599, 565 µV
+     - 83.9 dB
+
+The same bench with 30 seeds on commit 8f42326 gave 0.0922, 0.0931 and 0.0890 °C, so the slow_cold figure sits
+on the limit within the spread of the seeds. At slow_cold, with the model's noise terms turned on one at a time
+(hand runs of its parameters file), count and residue read 0.0064 °C with kT/C alone, 0.071 °C with the
+summing node's noise and 0.052 °C with ΔVBE's, and the count alone reads 0.071 °C with kT/C alone, which is the
+quantisation at that temperature. The summing node's noise is the bias's on vcm (about 2 µV/√Hz at 20 kHz at
+tt, mostly the tap-lift resistors R_L and Q_b1 multiplied by Rvcm/Rb), which reaches the summing node in both
+phases and which CDS only removes below about 16 kHz. ΔVBE's is the flicker noise of Q1's units, which the
+rotation does not move. The plan's 0.05 °C counted kT/C and the OTA alone.
+
+Every capacitor of sc_integrator is a square MIM unit whose side follows from one ``cu`` of 100 fF, so the
+units are written once. The side is 6.91 µm (99.7 fF at tt) against the 6.92 µm drawn before. The planted fault
+``fault_capacitor_prefix`` writes cu as 100a, and every unit shrinks a thousandfold while the 10 fF of wiring
+on the summing node stays. With the fault the model read 0.831, 0.469 and 2.08 °C at tt, slow_cold and
+fast_hot (30 seeds, a scratch copy of commit 8f42326 with the patch), more than twice the limit at every
+corner.
+
 Top-plate switches
 ------------------
 

@@ -75,7 +75,8 @@ each one, the fix that the design carries, and the test or run that now covers i
      - moderate
      - The planted fault writes Cu as 100a, and is kept only once the faulted model shows more than twice the
        limit at every corner.
-     - Not built yet: the model and its fault are on the pending list.
+     - fault_capacitor_prefix on the resolution row. The faulted model read 0.831, 0.469 and 2.08 °C at tt,
+       slow_cold and fast_hot (design notes, Real-number model).
    * - R9
      - The error budget left out PNP and MIM mismatch, so the plain sum became 1.19 °C.
      - moderate

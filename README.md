@@ -81,7 +81,8 @@ other block is a schematic.
 | The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
 | Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
-| Resolution, agreement, logic bench, flow | | no bench yet | |
+| Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0916 °C (tt), 0.1009 °C (slow_cold, missed), 0.0904 °C (fast_hot) | `signoff sim` of the resolution bench on commit 09015f8, 60 seeds |
+| Agreement, logic bench, flow | | no bench yet | |
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
@@ -121,8 +122,9 @@ list.
 | `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
 | `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `model/` | the real-number model of alstherm_afe and its conversion testbench |
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
-| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution bench |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
 | `doc/` | design review table, design notes, and the picture of the drawn core with its script |
 | `signoff/` | the two configurations, the copied limits and the pending list |
