@@ -184,11 +184,21 @@ def run_ngspice(folder, name, deck):
     result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    errors = ngspice_errors(output)
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
         raise BlockRunError(f"ngspice failed on {name}.sp ({shown}), see {folder / (name + '.log')}")
     return output
+
+
+# An analysis that fails leaves the last good plot current, and a let after it would read that plot's values.
+# Dynamic gmin stepping may fail on the way to a good point, so only the end of an analysis counts.
+FAILURES = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|iteration limit reached|no convergence",
+                      re.IGNORECASE)
+
+
+def ngspice_errors(output):
+    return [line.strip() for line in output.splitlines() if FAILURES.search(line)]
 
 
 def printed_values(output):

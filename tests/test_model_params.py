@@ -62,6 +62,14 @@ def test_printed_values_drop_plot_names():
         model_params.need(values, "high", "comparator.sp")
 
 
+def test_failed_analyses_are_errors():
+    assert model_params.ngspice_errors("Doing analysis at TEMP = 25\nNo. of Data Rows : 1\ne1_p0 = 0.65\n") == []
+    assert model_params.ngspice_errors("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n") == []
+    for line in ("Error: no such vector v(e1)", "op simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small",
+                 "doAnalyses: iteration limit reached"):
+        assert model_params.ngspice_errors(f"Doing analysis\n{line}\n") == [line]
+
+
 def test_environment_must_name_the_corner(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n")
