@@ -24,6 +24,11 @@ SETTLE_WINDOW = 1e-6
 IDLE_WINDOW = (9e-6, 1e-6)
 IDLE_EMITTER_TOLERANCE = 2e-3
 IDLE_VINT_MARGIN = 20e-3
+# the controller's shuffled order: LFSR x^11 + x^9 + 1 from this state at every start, and the jump
+# between groups for each value of its bits 3 to 1
+SHUFFLE_SEED = 0x5A7
+SHUFFLE_JUMPS = (1, 2, 3, 4, 5, 1, 2, 3)
+ORDERS = ("shuffled", "barrel", "dem")
 
 
 def conversions(waves, threshold):
@@ -42,9 +47,27 @@ def conversions(waves, threshold):
     return found
 
 
+def shuffled_units(cycles):
+    """Unit of each counted cycle in the shuffled order: one step up or down a cycle, and between groups
+    a jump and a new direction from the LFSR as it stands in the group's last cycle."""
+    state, unit, step, units = SHUFFLE_SEED, 0, 1, []
+    for cycle in range(cycles):
+        units.append(unit)
+        if cycle % 6 == 5:
+            unit = (unit + SHUFFLE_JUMPS[(state >> 1) & 7]) % 6
+            step = -1 if state & 1 else 1
+        else:
+            unit = (unit + step) % 6
+        state = ((state << 1) | (((state >> 10) ^ (state >> 8)) & 1)) & 0x7FF
+    return np.array(units, dtype=int)
+
+
 def expected_units(decisions, order):
-    """Unit on e1 in each counted cycle: barrel order, or dem_mode's step after each dVBE transfer."""
+    """Unit on e1 in each counted cycle: the shuffled order, barrel order, or dem_mode's step after each
+    dVBE transfer."""
     cycles = np.arange(len(decisions))
+    if order == "shuffled":
+        return shuffled_units(len(decisions))
     if order == "barrel":
         return (cycles + cycles // 6) % 6
     if order == "dem":
@@ -85,7 +108,7 @@ def settling(waves, moments, name):
     return 1e6 * np.abs(waves.at(name, moments) - waves.at(name, moments - SETTLE_WINDOW))
 
 
-def analyse(waves, edges, threshold, fit, order="barrel"):
+def analyse(waves, edges, threshold, fit, order="shuffled"):
     cycles = len(edges) - 2
     count_time = edges[-1] + HOLD_DELAY
     count = sum(int(waves.at(bit, count_time) > threshold) << k for k, bit in enumerate(COUNT_BITS))
@@ -166,8 +189,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--supply", action="store_true", help="two conversions, at the low and the high supply")
     parser.add_argument("--table", default=None, help="the waveform table (default: conversion.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--order", choices=("barrel", "dem"), default="barrel",
-                        help="the controller's rotation order in the bench (dem when dem_mode is high)")
+    parser.add_argument("--order", choices=ORDERS, default="shuffled",
+                        help="the controller's rotation order in the bench (barrel with BARREL_ORDER set, dem when "
+                             "dem_mode is high)")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

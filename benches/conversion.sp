@@ -14,7 +14,7 @@ rclk clk_source clk 1k
 vclk_logic clk_logic 0 pulse(0 1 400.005u 1p 1p 10u 20u)
 
 * controller inputs in logic levels: reset from 1 ns, released at 390 us, one start across the edge at
-* 440 us, n_rot = 16, barrel order
+* 440 us, n_rot = 16, shuffled order
 vrst rst_n 0 pwl(0 1 1n 1 2n 0 390u 0 390.01u 1)
 vstart start 0 pwl(0 0 435u 0 435.01u 1 445u 1 445.01u 0)
 vdem dem_mode 0 0

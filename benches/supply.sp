@@ -15,7 +15,7 @@ rclk clk_source clk 1k
 vclk_logic clk_logic 0 pulse(0 1 400.005u 1p 1p 10u 20u)
 
 * controller inputs in logic levels: reset from 1 ns, released at 390 us, starts across the edges at 440 us
-* and 1240 us, n_rot = 4, barrel order. Each conversion is 24 cycles: the residue removes the
+* and 1240 us, n_rot = 4, shuffled order. Each conversion is 24 cycles: the residue removes the
 * quantisation, and a supply shift of the charge per cycle shows the same in 24 cycles as in 96.
 vrst rst_n 0 pwl(0 1 1n 1 2n 0 390u 0 390.01u 1)
 vstart start 0 pwl(0 0 435u 0 435.01u 1 445u 1 445.01u 0 1235u 0 1235.01u 1 1245u 1 1245.01u 0)

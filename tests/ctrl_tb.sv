@@ -15,6 +15,11 @@ module ctrl_tb;
     logic        int_rst, run, busy, done, bad_length;
     logic [11:0] count;
 
+    // barrel order, reached through the parameter, beside the default
+    logic [5:0]  barrel_sel_in;
+    logic        barrel_int_rst, barrel_run, barrel_busy, barrel_done, barrel_bad_length;
+    logic [11:0] barrel_count;
+
     string group;
     int failures = 0;
     int checks = 0;
@@ -23,6 +28,12 @@ module ctrl_tb;
     int unsigned lfsr = 32'h1234_5678;
 
     alstherm_ctrl dut (.*);
+
+    alstherm_ctrl #(.BARREL_ORDER(1'b1)) barrel (
+        .clk, .rst_n, .start, .n_rot, .dem_mode, .dv,
+        .sel_in(barrel_sel_in), .int_rst(barrel_int_rst), .run(barrel_run), .busy(barrel_busy),
+        .done(barrel_done), .bad_length(barrel_bad_length), .count(barrel_count)
+    );
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -37,6 +48,20 @@ module ctrl_tb;
             $display("FAIL %0t: unknown output sel_in=%b int_rst=%b run=%b busy=%b done=%b bad_length=%b count=%h",
                      $time, sel_in, int_rst, run, busy, done, bad_length, count);
         end
+        if (checking_x && (^{barrel_sel_in, barrel_int_rst, barrel_run, barrel_busy, barrel_done, barrel_bad_length,
+                             barrel_count}) === 1'bx) begin
+            failures++;
+            $display("FAIL %0t: unknown output of the barrel controller", $time);
+        end
+    end
+
+    // The barrel controller sees the same inputs, so everything but its pointer must match.
+    always @(negedge clk) begin
+        if (checking_x && {barrel_int_rst, barrel_run, barrel_busy, barrel_done, barrel_bad_length, barrel_count} !==
+                          {int_rst, run, busy, done, bad_length, count}) begin
+            failures++;
+            $display("FAIL %0t: the barrel controller's outputs differ from the default one's", $time);
+        end
     end
 
     function automatic bit random_bit();
@@ -45,6 +70,19 @@ module ctrl_tb;
         lfsr = lfsr ^ (lfsr << 5);
         return lfsr[7];
     endfunction
+
+    // Shuffled order: one step a cycle in the group's direction, and after the group's last cycle a
+    // jump of 1 to 5 units up and a new direction, both from the LFSR as it stands in that cycle.
+    task automatic shuffled_step(input int cycle, inout logic [10:0] state, inout int unit, inout int step);
+        int jumps [8] = '{1, 2, 3, 4, 5, 1, 2, 3};
+        if (cycle % 6 == 5) begin
+            unit = (unit + jumps[state[3:1]]) % 6;
+            step = state[0] ? 5 : 1;
+        end else begin
+            unit = (unit + step) % 6;
+        end
+        state = {state[9:0], state[10] ^ state[8]};
+    endtask
 
     task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
         checks++;
@@ -112,6 +150,11 @@ module ctrl_tb;
         int cycles;
         int want_count;
         int unit;
+        int barrel_unit;
+        int step;
+        int previous_unit;
+        logic [10:0] state;
+        bit [5:0] seen;
         int first_run_cycles;
         bit decision;
 
@@ -124,6 +167,7 @@ module ctrl_tb;
         check({tag, " E0 done"}, done, 0);
         check({tag, " E0 bad_length"}, bad_length, 0);
         check({tag, " E0 sel_in"}, sel_in, 6'b000001);
+        check({tag, " E0 barrel sel_in"}, barrel_sel_in, 6'b000001);
         check({tag, " E0 count"}, count, 0);
 
         // E1, reset cycle over
@@ -132,11 +176,16 @@ module ctrl_tb;
         check({tag, " E1 run"}, run, 1);
         check({tag, " E1 int_rst"}, int_rst, 0);
         check({tag, " E1 sel_in"}, sel_in, 6'b000001);
+        check({tag, " E1 barrel sel_in"}, barrel_sel_in, 6'b000001);
         check({tag, " E1 count"}, count, 0);
 
         // E(c+2) for every counted cycle c
         want_count = 0;
         unit = 0;
+        barrel_unit = 0;
+        step = 1;
+        state = 11'h5a7;
+        seen = 6'b000001;
         for (int c = 0; c < cycles; c++) begin
             case (dv_pattern)
                 1: decision = 1'b0;
@@ -150,8 +199,14 @@ module ctrl_tb;
             start = 1'b0;
 
             if (!decision) want_count++;
-            if (dem) unit = (unit + decision) % 6;
-            else unit = (c + 1 + (c + 1) / 6) % 6;
+            previous_unit = unit;
+            if (dem) begin
+                unit = (unit + decision) % 6;
+                barrel_unit = unit;
+            end else begin
+                shuffled_step(c, state, unit, step);
+                barrel_unit = (c + 1 + (c + 1) / 6) % 6;
+            end
 
             check($sformatf("%s count after cycle %0d", tag, c), count, want_count);
             if (c < cycles - 1) begin
@@ -159,6 +214,16 @@ module ctrl_tb;
                 check($sformatf("%s int_rst after cycle %0d", tag, c), int_rst, 0);
                 check($sformatf("%s done after cycle %0d", tag, c), done, 0);
                 check($sformatf("%s sel_in for cycle %0d", tag, c + 1), sel_in, 6'b1 << unit);
+                check($sformatf("%s barrel sel_in for cycle %0d", tag, c + 1), barrel_sel_in, 6'b1 << barrel_unit);
+
+                // the rules of a rotating order, apart from its reference
+                if (!dem) begin
+                    check($sformatf("%s unit of cycle %0d differs from the last", tag, c + 1),
+                          sel_in == 6'b1 << previous_unit, 0);
+                    if ((c + 1) % 6 == 0) seen = '0;
+                    check($sformatf("%s unit of cycle %0d is new in its group", tag, c + 1), |(seen & sel_in), 0);
+                    seen |= sel_in;
+                end
             end
         end
         check_idle({tag, " at E(N+1)"}, 1, 0, want_count);
@@ -172,17 +237,53 @@ module ctrl_tb;
         check_idle({tag, " after done"}, 1, 0, want_count);
     endtask
 
-    // Barrel order of the first 24 cycles, written out
-    task automatic check_barrel_table();
-        string table_units = "012345123450234501345012";
-        pulse_start(4, 0);
+    // Both orders over the first 36 cycles, written out
+    task automatic check_order_tables();
+        string shuffled_units = "012345123450123450345012450123210543";
+        string barrel_units = "012345123450234501345012450123501234";
+        pulse_start(6, 0);
         @(negedge clk);
-        for (int c = 0; c < 24; c++) begin
+        for (int c = 0; c < 36; c++) begin
             dv = random_bit();
-            check($sformatf("barrel table cycle %0d", c), sel_in, 6'b1 << (table_units[c] - "0"));
+            check($sformatf("shuffled table cycle %0d", c), sel_in, 6'b1 << (shuffled_units[c] - "0"));
+            check($sformatf("barrel table cycle %0d", c), barrel_sel_in, 6'b1 << (barrel_units[c] - "0"));
             @(negedge clk);
         end
-        check("barrel table done", done, 1);
+        check("order tables done", done, 1);
+    endtask
+
+    // A start held high runs one conversion, and done and count then hold until start falls and rises again.
+    task automatic start_held_high();
+        int first_run_cycles;
+        @(negedge clk);
+        n_rot = 10'd2;
+        dem_mode = 1'b0;
+        start = 1'b1;
+        first_run_cycles = run_cycles;
+        @(negedge clk);
+        check("start held E0 run", run, 1);
+        repeat (13) begin
+            dv = random_bit();
+            @(negedge clk);
+        end
+        check("start held run after 12 cycles", run, 0);
+        repeat (20) begin
+            dv = random_bit();
+            @(negedge clk);
+            check("start held done", done, 1);
+            check("start held run", run, 0);
+        end
+        check("start held cycles with run high", run_cycles - first_run_cycles, 13);
+        start = 1'b0;
+        @(negedge clk);
+        check("start released done", done, 1);
+        start = 1'b1;
+        @(negedge clk);
+        check("start raised again run", run, 1);
+        check("start raised again count", count, 0);
+        start = 1'b0;
+        repeat (14) @(negedge clk);
+        check("second conversion done", done, 1);
     endtask
 
     task automatic reset_mid_conversion();
@@ -216,8 +317,8 @@ module ctrl_tb;
         check_idle("after reset", 0, 0, 0, 1);
 
         if (!$value$plusargs("group=%s", group)) group = "all";
-        if (group != "all" && group != "lengths" && group != "counting" && group != "barrel" &&
-            group != "dem_mode" && group != "start_while_busy" && group != "reset") begin
+        if (group != "all" && group != "lengths" && group != "counting" && group != "orders" &&
+            group != "dem_mode" && group != "start_while_busy" && group != "start_held" && group != "reset") begin
             failures++;
             $display("FAIL unknown group %s", group);
         end
@@ -240,7 +341,7 @@ module ctrl_tb;
             convert(682, 0, 1, 0);
         end
 
-        if (group == "all" || group == "barrel") check_barrel_table();
+        if (group == "all" || group == "orders") check_order_tables();
 
         if (group == "all" || group == "dem_mode") begin
             convert(16, 1, 0, 0);
@@ -254,6 +355,8 @@ module ctrl_tb;
             convert(16, 0, 0, 1);
             convert(16, 1, 0, 1);
         end
+
+        if (group == "all" || group == "start_held") start_held_high();
 
         if (group == "all" || group == "reset") begin
             reset_mid_conversion();

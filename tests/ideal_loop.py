@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from alstherm import reading
+from alstherm import conversion_post, reading
 
 PERIOD = 20e-6
 VDD = 1.8
@@ -30,7 +30,7 @@ class Signal:
 
 
 def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=10e-9, dv_delay=20e-9,
-             late_sel=None, idd=5e-6, residue_error=0.0, e1_kick=0.0, order="barrel", stuck_from=None,
+             late_sel=None, idd=5e-6, residue_error=0.0, e1_kick=0.0, order="shuffled", stuck_from=None,
              extra_sel=None, count_error=0, idle=None, e1_tail=None, early_strobe=None):
     """Return (names, table, count).
 
@@ -49,6 +49,7 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
     vint = Signal(vint_reset)
     level = vint_reset
     dv, count, unit = True, 0, 0
+    shuffled = conversion_post.shuffled_units(cycles)
     start_edge = lead
     total = start_edge + cycles + 3
     for index in range(total):
@@ -85,8 +86,10 @@ def simulate(e1=0.5986, e5=0.640, cycles=96, lead=2, vint_reset=0.8, sel_delay=1
             pass
         elif order == "dem":
             unit = (unit + dv) % 6
-        else:
+        elif order == "barrel":
             unit = (counted + counted // 6) % 6
+        else:
+            unit = shuffled[counted]
         delay = sel_delay if late_sel is None or late_sel[0] != counted else late_sel[1]
         for k in range(6):
             extra = extra_sel is not None and extra_sel == (counted, k)

@@ -1,18 +1,19 @@
 `timescale 1ns / 1ps
 
-// First-order incremental loop with mismatched unit sources, driven by three rotation orders
+// First-order incremental loop with mismatched unit sources, driven by four rotation orders
 module rotation_loop_tb;
 
     localparam real PERIOD = 20000.0;
     localparam real THERMAL_VOLTAGE = 0.025693;
     localparam real ALPHA = 16.0;
     localparam real DEGREES_PER_MU = 640.0;
-    localparam int  ORDERS = 3;
+    localparam int  ORDERS = 4;
 
-    // order 0 is a plain modulo-6 pointer kept here, 1 and 2 are the controller's
+    // order 0 is a plain modulo-6 pointer kept here, the others are the controller's
     localparam int MODULO = 0;
     localparam int BARREL = 1;
     localparam int DEM = 2;
+    localparam int SHUFFLED = 3;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -34,8 +35,8 @@ module rotation_loop_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // controllers for the barrel and dem_mode orders, the modulo order borrows the barrel timing
-    alstherm_ctrl barrel (
+    // controllers for the barrel, dem_mode and shuffled orders, the modulo order borrows their timing
+    alstherm_ctrl #(.BARREL_ORDER(1'b1)) barrel (
         .clk, .rst_n, .start, .n_rot, .dem_mode(1'b0), .dv(dv[BARREL]),
         .sel_in(sel_in[BARREL]), .int_rst(int_rst[BARREL]), .run(run[BARREL]), .busy(busy[BARREL]),
         .done(done[BARREL]), .bad_length(bad_length[BARREL]), .count(count[BARREL])
@@ -45,6 +46,12 @@ module rotation_loop_tb;
         .clk, .rst_n, .start, .n_rot, .dem_mode(1'b1), .dv(dv[DEM]),
         .sel_in(sel_in[DEM]), .int_rst(int_rst[DEM]), .run(run[DEM]), .busy(busy[DEM]),
         .done(done[DEM]), .bad_length(bad_length[DEM]), .count(count[DEM])
+    );
+
+    alstherm_ctrl shuffled (
+        .clk, .rst_n, .start, .n_rot, .dem_mode(1'b0), .dv(dv[SHUFFLED]),
+        .sel_in(sel_in[SHUFFLED]), .int_rst(int_rst[SHUFFLED]), .run(run[SHUFFLED]), .busy(busy[SHUFFLED]),
+        .done(done[SHUFFLED]), .bad_length(bad_length[SHUFFLED]), .count(count[SHUFFLED])
     );
 
     // loop state, one set per order
@@ -69,8 +76,9 @@ module rotation_loop_tb;
                 vbe_transfers[MODULO] = vbe_transfers[MODULO] + 1;
             end
 
+            if (trace_file != 0) $fdisplay(trace_file, "%0d %0d", index_of(sel_in[BARREL]), index_of(sel_in[SHUFFLED]));
+
             unit_now = index_of(sel_in[BARREL]);
-            if (trace_file != 0) $fdisplay(trace_file, "%0d", unit_now);
             if (residue[BARREL] > 0.0) begin
                 dv[BARREL] = 1'b1;
                 residue[BARREL] = residue[BARREL] - ALPHA * delta_vbe[unit_now];
@@ -88,6 +96,16 @@ module rotation_loop_tb;
                 dv[DEM] = 1'b0;
                 residue[DEM] = residue[DEM] + vbe[unit_now];
                 vbe_transfers[DEM] = vbe_transfers[DEM] + 1;
+            end
+
+            unit_now = index_of(sel_in[SHUFFLED]);
+            if (residue[SHUFFLED] > 0.0) begin
+                dv[SHUFFLED] = 1'b1;
+                residue[SHUFFLED] = residue[SHUFFLED] - ALPHA * delta_vbe[unit_now];
+            end else begin
+                dv[SHUFFLED] = 1'b0;
+                residue[SHUFFLED] = residue[SHUFFLED] + vbe[unit_now];
+                vbe_transfers[SHUFFLED] = vbe_transfers[SHUFFLED] + 1;
             end
 
             unit_modulo = (unit_modulo == 5) ? 0 : unit_modulo + 1;
@@ -116,11 +134,12 @@ module rotation_loop_tb;
         case (order)
             MODULO: return "modulo6";
             BARREL: return "barrel";
-            default: return "dem_mode";
+            DEM: return "dem_mode";
+            default: return "shuffled";
         endcase
     endfunction
 
-    // One conversion at one mu, all three orders side by side
+    // One conversion at one mu, every order side by side
     task automatic convert(input real mu, input int rotations);
         real total_current, large_current;
         real mean_delta_vbe, mean_vbe, reference_mu, full_scale, estimate, error_c;
@@ -150,7 +169,7 @@ module rotation_loop_tb;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
-        if (int_rst[DEM:BARREL] !== 2'b11 || run[DEM:BARREL] !== 2'b11) begin
+        if (int_rst[SHUFFLED:BARREL] !== 3'b111 || run[SHUFFLED:BARREL] !== 3'b111) begin
             failures++;
             $display("FAIL: reset cycle not seen at mu = %f", mu);
         end
@@ -169,7 +188,7 @@ module rotation_loop_tb;
         converting = 1'b0;
 
         @(negedge clk);
-        if (done[DEM:BARREL] !== 2'b11 || run[DEM:BARREL] !== 2'b00) begin
+        if (done[SHUFFLED:BARREL] !== 3'b111 || run[SHUFFLED:BARREL] !== 3'b000) begin
             failures++;
             $display("FAIL: conversion did not end after %0d cycles at mu = %f", cycles, mu);
         end
@@ -221,7 +240,7 @@ module rotation_loop_tb;
         end
         for (int order = 0; order < ORDERS; order++) worst_error[order] = 0.0;
 
-        // barrel pointer of the first conversion, and the signed error of every point
+        // barrel and shuffled pointers of the first conversion, and the signed error of every point
         if ($value$plusargs("trace=%s", path)) trace_file = $fopen(path, "w");
         if ($value$plusargs("point_log=%s", path)) point_file = $fopen(path, "w");
 

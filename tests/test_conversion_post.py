@@ -142,21 +142,50 @@ def test_two_units_on_e1_fail(tmp_path, fit):
         run(tmp_path, fit, extra_sel=(7, 3))
 
 
-def test_dem_order_is_followed(tmp_path, fit):
+@pytest.mark.parametrize("order", ["dem", "barrel"])
+def test_other_orders_are_followed(tmp_path, fit, order):
     path = tmp_path / "conversion.txt"
-    ideal_loop.write(path, order="dem")
+    ideal_loop.write(path, order=order)
     waves = Waveforms(path, conversion_post.NEEDED)
     (edges,) = conversion_post.conversions(waves, 0.9)
-    assert conversion_post.analyse(waves, edges, 0.9, fit, order="dem")["count"] > 0
-    # the same waveforms break barrel order
-    with pytest.raises(ValueError, match="pointer"):
+    assert conversion_post.analyse(waves, edges, 0.9, fit, order=order)["count"] > 0
+    # the same waveforms break the default order
+    with pytest.raises(ValueError, match="shuffled order"):
+        conversion_post.analyse(waves, edges, 0.9, fit)
+
+
+def test_shuffled_waveforms_break_barrel_order(tmp_path, fit):
+    (result,) = run(tmp_path, fit)
+    assert result["count"] > 0
+    waves = Waveforms(tmp_path / "conversion.txt", conversion_post.NEEDED)
+    (edges,) = conversion_post.conversions(waves, 0.9)
+    with pytest.raises(ValueError, match="barrel order"):
         conversion_post.analyse(waves, edges, 0.9, fit, order="barrel")
 
 
-def test_expected_units_of_both_orders():
+def test_expected_units_of_every_order():
     decisions = np.array([1, 0, 1, 1, 0, 0, 1, 1, 1, 1, 1, 1, 1, 0], dtype=bool)
+    assert conversion_post.expected_units(decisions, "shuffled").tolist() == [0, 1, 2, 3, 4, 5, 1, 2, 3, 4, 5, 0, 1, 2]
     assert conversion_post.expected_units(decisions, "barrel").tolist() == [0, 1, 2, 3, 4, 5, 1, 2, 3, 4, 5, 0, 2, 3]
     assert conversion_post.expected_units(decisions, "dem").tolist() == [0, 1, 1, 2, 3, 3, 3, 4, 5, 0, 1, 2, 3, 4]
+    with pytest.raises(ValueError, match="unknown"):
+        conversion_post.expected_units(decisions, "nokit")
+
+
+def test_shuffled_order_rotates_every_clock():
+    # the controller's first 36 units, as its testbench writes them out
+    units = conversion_post.shuffled_units(4092)
+    assert "".join(map(str, units[:36])) == "012345123450123450345012450123210543"
+    groups = units.reshape(-1, 6)
+    assert all(sorted(group) == list(range(6)) for group in groups)
+    assert np.all(np.diff(units) != 0)
+    # every start, both directions and every jump are used
+    steps = np.diff(units) % 6
+    assert {1, 5} <= set(steps[np.arange(len(steps)) % 6 != 5])
+    assert set(steps[np.arange(len(steps)) % 6 == 5]) == {1, 2, 3, 4, 5}
+    assert len({tuple(group) for group in groups}) == 12
+    # and the sequence of groups has no period of up to half a conversion
+    assert all(np.any(groups[period:] != groups[:-period]) for period in range(1, len(groups) // 2 + 1))
 
 
 @pytest.mark.parametrize("tails", [{3: 80.0, 90: 30.0}, {3: 30.0, 90: 80.0}])

@@ -11,7 +11,7 @@ from icarus import compile_bench, tool
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
 SOURCES = [ROOT / "tests" / "ctrl_tb.sv", ROOT / "rtl" / "alstherm_ctrl.sv"]
-GROUPS = ["lengths", "counting", "barrel", "dem_mode", "start_while_busy", "reset"]
+GROUPS = ["lengths", "counting", "orders", "dem_mode", "start_while_busy", "start_held", "reset"]
 
 
 @pytest.fixture(scope="module")
@@ -48,17 +48,13 @@ def test_unknown_group_fails(testbench):
     assert failures > 0
 
 
-def test_skipped_unit_is_caught(testbench, tmp_path):
-    source = (ROOT / "rtl" / "alstherm_ctrl.sv").read_text()
-    broken = source.replace("{sel_in[3:0], sel_in[5:4]}", "{sel_in[4:0], sel_in[5]}")
-    assert broken != source
-    broken = "// Deliberate test bug: the pointer takes one step between rotations, not two.\n" + broken
-    (tmp_path / "alstherm_ctrl.sv").write_text(broken)
-    image = tmp_path / "broken.vvp"
-    result = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), str(SOURCES[0]), str(tmp_path / "alstherm_ctrl.sv")],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stderr
-    _, failures, _ = simulate(image, "+group=barrel")
+def test_skipped_unit_is_caught(tmp_path):
+    copy = tmp_path / "rtl" / "alstherm_ctrl.sv"
+    copy.parent.mkdir()
+    copy.write_text((ROOT / "rtl" / "alstherm_ctrl.sv").read_text())
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "fault_pointer_skip.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    image = compile_bench(tmp_path / "broken.vvp", [SOURCES[0], copy])
+    _, failures, _ = simulate(image, "+group=orders")
     assert failures > 0

@@ -1,4 +1,4 @@
-"""Worst reading error of three rotation orders in a behavioural loop with mismatched units.
+"""Worst reading error of four rotation orders in a behavioural loop with mismatched units.
 
 The figures gate nothing. Only a simulation that cannot run, or fails its own checks, fails the test.
 """
@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from alstherm import reading
+from alstherm.conversion_post import shuffled_units
 from icarus import compile_bench, tool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,7 +36,9 @@ FINE_STEP = 2.5e-6
 THERMAL_VOLTAGE = 0.025693
 ALPHA = 16.0
 DEGREES_PER_MU = 640.0
-ORDERS = ("modulo6", "barrel", "dem_mode")
+ORDERS = ("modulo6", "barrel", "dem_mode", "shuffled")
+# orders that do not depend on dv, with their column in the point log
+FIXED_ORDERS = {"modulo6": 1, "barrel": 2, "shuffled": 4}
 
 
 def unit_errors_ppm():
@@ -67,7 +71,7 @@ def test_rotation_orders(tmp_path):
     image = compile_bench(BUILD / "rotation_loop_tb.vvp", SOURCES)
 
     errors_ppm = unit_errors_ppm()
-    trace = tmp_path / "barrel_trace.txt"
+    trace = tmp_path / "pointer_trace.txt"
     point_log = tmp_path / "points.txt"
     result = subprocess.run(
         [tool("vvp"), "-n", str(image), f"+rotations={ROTATIONS}", f"+points={POINTS}",
@@ -78,36 +82,49 @@ def test_rotation_orders(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     log = result.stdout
     assert re.search(r"^failures = 0$", log, re.MULTILINE), log
-    assert re.search(rf"^points = {POINTS + 3 * REFINE_POINTS}$", log, re.MULTILINE), log
+    assert re.search(rf"^points = {POINTS + len(ORDERS) * REFINE_POINTS}$", log, re.MULTILINE), log
+
+    # the controller's pointers, and the shuffled one against its mirror in the conversion post script
+    trace_units = np.loadtxt(trace, dtype=int)
+    assert trace_units.shape == (CYCLES, 2)
+    sequences = {"modulo6": np.arange(CYCLES) % 6, "barrel": trace_units[:, 0], "shuffled": trace_units[:, 1]}
+    assert set(sequences["barrel"]) == set(range(6))
+    assert np.array_equal(sequences["shuffled"], shuffled_units(CYCLES))
 
     # both loop models on the same points
-    barrel_sequence = np.loadtxt(trace, dtype=int)
-    assert barrel_sequence.shape == (CYCLES,)
-    assert set(barrel_sequence) == set(range(6))
-    sequences = {"modulo6": np.arange(CYCLES) % 6, "barrel": barrel_sequence}
     points = np.loadtxt(point_log)
-    assert points.shape == (POINTS + 3 * REFINE_POINTS, 4)
-    for column, order in enumerate(("modulo6", "barrel"), start=1):
+    assert points.shape == (POINTS + len(ORDERS) * REFINE_POINTS, len(ORDERS) + 1)
+    for order, column in FIXED_ORDERS.items():
         here = loop_errors(points[:, 0], sequences[order], errors_ppm)
         assert np.max(np.abs(here - points[:, column])) < 1e-6, order
 
-    worst = {}
+    # the product's range, 0 to 70 C, through the committed fit
+    fit = reading.load_fit()
+
+    def in_range(mu):
+        temperature = fit.reading(reading.x_from_mu(mu))
+        return (temperature >= 0.0) & (temperature <= 70.0)
+
+    worst, worst_in_range = {}, {}
     for column, order in enumerate(ORDERS, start=1):
-        index = np.argmax(np.abs(points[:, column]))
-        worst[order] = (abs(points[index, column]), points[index, 0], "Icarus")
+        errors = np.abs(points[:, column])
+        index = np.argmax(errors)
+        worst[order] = (errors[index], points[index, 0], "Icarus")
+        worst_in_range[order] = np.max(errors[in_range(points[:, 0])])
 
     fine_mu = MU_FIRST + FINE_STEP * np.arange(round((MU_LAST - MU_FIRST) / FINE_STEP) + 1)
-    for order in ("modulo6", "barrel"):
+    for order in FIXED_ORDERS:
         fine = np.abs(loop_errors(fine_mu, sequences[order], errors_ppm))
         index = np.argmax(fine)
         if fine[index] > worst[order][0]:
             worst[order] = (fine[index], fine_mu[index], "fine sweep")
+        worst_in_range[order] = max(worst_in_range[order], np.max(fine[in_range(fine_mu)]))
 
     print()
     print(f"unit errors (ppm, seed {SEED}): {errors_ppm}")
     print(f"N = {CYCLES}, mu {MU_FIRST} to {MU_LAST}, Icarus steps {(MU_LAST - MU_FIRST) / (POINTS - 1):.1e}"
           f" refined around each worst point, fine sweep {FINE_STEP:.1e}")
-    print("order      worst error (C)   at mu      from")
+    print("order      worst error (C)   at mu      from         worst from 0 to 70 C (C)")
     for order in ORDERS:
         error, mu, source = worst[order]
-        print(f"{order:10s} {error:15.4f}   {mu:.6f}   {source}")
+        print(f"{order:10s} {error:15.4f}   {mu:.6f}   {source:10s}   {worst_in_range[order]:.4f}")

@@ -45,9 +45,9 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 |---|---|---|---|
 | clk | input | 1 | the same 50 kHz clock as the macro |
 | rst_n | input | 1 | low returns to idle with run low and holds the integrator in reset until the first start |
-| start | input | 1 | sampled high at a rising edge starts a conversion; ignored while busy |
+| start | input | 1 | a rising edge of start (low at one rising clock edge, high at the next) starts a conversion; ignored while busy, and held high it runs one conversion only |
 | n_rot | input | 10 | rotations to convert, latched at start; 1 to 682 gives 6·n_rot cycles (682 gives 4092) |
-| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses barrel order |
+| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses the shuffled order |
 | dv | input | 1 | the macro's decision |
 | sel_in | output | 6 | one-hot rotation pointer to the macro |
 | int_rst | output | 1 | integrator reset, high in the first cycle of a conversion and from reset to the first start |
@@ -56,6 +56,15 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 | done | output | 1 | high from the end of a conversion until the next start |
 | bad_length | output | 1 | with done, n_rot was 0 or above 682 and nothing was converted |
 | count | output | 12 | VBE transfers (cycles with dv low) of the last conversion |
+
+The pointer starts every conversion on unit 0. In the shuffled order it steps one unit up or down each clock,
+so every group of six counted cycles visits each unit once. After each group it jumps 1 to 5 units up and takes a
+new direction, both from an 11-bit LFSR (x¹¹ + x⁹ + 1) that every start restarts from 0x5A7. The order therefore
+does not lock to the bitstream, no unit runs on two clocks in a row, and every conversion sees the same sequence.
+The first 18 units are 0 1 2 3 4 5, 1 2 3 4 5 0, 1 2 3 4 5 0, and the first downward group is the sixth
+(2 1 0 5 4 3). The module parameter BARREL_ORDER = 1 selects barrel order instead, in which each rotation starts one
+unit further on, and dem_mode overrides both. Because start is taken on its rising edge, a start that rises while
+busy is dropped, even if it is still high when the conversion ends.
 
 ## Results
 
