@@ -11,7 +11,7 @@ FIT := alstherm/data/fit_typical.json
 LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout plot test pytest signoff conversion fit guesses gmid rotation-study cpu clean
+.PHONY: all rtl layout plot test pytest signoff conversion fit guesses gmid rotation-study logic flow cpu clean
 
 all: rtl layout $(GMID)
 
@@ -69,6 +69,10 @@ guesses:
 
 rotation-study: rtl
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
+
+# self-checking bench of the controller around the model, in both rotation orders, in build/logic
+logic:
+	$(PYTHON) -m alstherm.logic_bench
 
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
 cpu: rtl layout
