@@ -74,6 +74,10 @@ rotation-study: rtl
 logic:
 	$(PYTHON) -m alstherm.logic_bench
 
+# the stock OpenROAD flow on the controller, routed, at the slow and fast corners, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
 cpu: rtl layout
 	/usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" $(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0

@@ -50,7 +50,7 @@ each one, the fix that the design carries, and the test or run that now covers i
      - The decision is latched in phase_gen during φ1 and held through φ2. φ2's branch is chosen from that latch,
        and the controller counts the same bit at the next rising edge.
      - conversion rows. The conversion bench prints ``dv_to_phi2_us`` and checks ``count`` against the count of
-       cycles with dv low. ``tests/test_ctrl.py`` checks the count against dv.
+       cycles with dv low. ``tests/test_ctrl.py`` and the logic bench check the count against dv.
    * - R5
      - The start-up figure was judged against the end of its own run, so a dead bias scored 0 %.
      - serious
@@ -62,7 +62,7 @@ each one, the fix that the design carries, and the test or run that now covers i
      - moderate
      - n_rot is latched at start and compared with a rotation counter. 1 to 682 are converted, any other value
        ends at once with bad_length and a zero count.
-     - ``tests/test_ctrl.py`` cases 0, 1, 16, 682, 683 and 1023. The logic bench row is not built yet.
+     - ``tests/test_ctrl.py`` and the logic_bench row, cases 0, 1, 16, 682, 683 and 1023.
    * - R7
      - The int_ota output stack has no room at 1.62 V with gm/ID 6 devices.
      - moderate
@@ -138,10 +138,10 @@ behavioural loop and belongs to the model.
        count that differs from the decisions or unsettled emitters passed.
      - serious
      - The conversion post script fails when the count differs from the cycles with dv low, when sel is not
-       one-hot in a cycle, or when the pointer leaves the controller's order (barrel or dem_mode), and prints
-       the settling of e1 and e5 over the last microsecond before each sampling edge.
-     - ``tests/test_conversion_post.py`` (a count that differs, a stuck pointer, two units on e1, dem order,
-       settling in either order). The project row conversion_mismatch, three seeded samples at tt.
+       one-hot in a cycle, or when the pointer leaves the controller's order (shuffled, barrel or dem_mode),
+       and prints the settling of e1 and e5 over the last microsecond before each sampling edge.
+     - ``tests/test_conversion_post.py`` (a count that differs, a stuck pointer, two units on e1, each order
+       against the others, settling in either order). The project row conversion_mismatch, three seeded samples at tt.
    * - C3
      - A 96-cycle whole-circuit conversion cost 37 to 51 CPU-minutes, nearly all of it in the phase generator's
        slow edges at trtol 1.
@@ -183,6 +183,9 @@ behavioural loop and belongs to the model.
    * - C9
      - Barrel order still locks to the bitstream near μ = 7/12, about 7 °C above the range.
      - moderate
-     - Not yet fixed: an order that still rotates every clock but is decorrelated from the bitstream is to be
-       compared with barrel order and dem_mode in the model, with the ratio bench's unit currents.
-     - Not built: the model is on the pending list.
+     - The default order is now shuffled. It still steps every clock and visits every unit once in each group
+       of six cycles, but an LFSR picks each group's start and direction, so it does not lock to the bitstream.
+       Barrel order stays behind a module parameter. The comparison of the three orders in the model, with the
+       ratio bench's unit currents, is not run yet.
+     - ``tests/test_rotation_order.py`` (behavioural loop, gates nothing). The logic_bench row checks the order
+       cycle by cycle. The model study is on the pending list.

@@ -130,6 +130,7 @@ list.
 | `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
 | `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the controller, with its design configuration and SDC |
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
 | `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
@@ -149,4 +150,5 @@ list.
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
 | `make rotation-study` | the rotation-order study of the design review's findings R2 and C9 |
 | `make logic` | the logic bench, the controller around the real-number model in Icarus, in build/logic |
+| `make flow` | the stock OpenROAD flow on the controller, routed on sky130hd, in build/flow |
 | `make cpu` | CPU time of the whole-circuit conversion at typical |
