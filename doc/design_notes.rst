@@ -455,10 +455,11 @@ modulator leaves each cycle and that was not found (second failures table, last 
 Rotation order
 --------------
 
-``tests/test_rotation_order.py`` drives the controller's own pointer sequence, from Icarus, through a behavioural
-first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ from 0.45 to 0.60 in steps of
-2e-4 and then finely around each order's worst point. It gates nothing. The worst reading errors with 640 °C per
-unit of μ were:
+``make rotation-study`` (``tests/test_rotation_order.py``) drives the controller's own pointer sequences, from
+Icarus, through a behavioural first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ
+from 0.45 to 0.60 in steps of 2e-4 and then finely around each order's worst point. It gates nothing. The worst
+reading errors with 640 °C per unit of μ were these (commit cb01a2d). The last column keeps the μ that the
+committed fit reads as 0 to 70 °C.
 
 .. list-table::
    :header-rows: 1
@@ -470,22 +471,81 @@ unit of μ were:
    * - modulo 6
      - 0.165 °C
      - 0.50027
-     - 0.163 °C
-   * - barrel (the default)
+     - 0.165 °C
+   * - barrel
      - 0.159 °C
      - 0.58313
-     - 0.089 °C
+     - 0.101 °C
    * - dem_mode
      - 0.0017 °C
-     -
+     - 0.57148
      - 0.0017 °C
+   * - shuffled (the default)
+     - 0.030 °C
+     - 0.59959
+     - 0.027 °C
 
 The barrel order does not remove the lock, it moves it. Near μ = 7/12 the number of ΔVBE transfers in a 36-cycle
-barrel period is 15, not a multiple of six, and that point sits only about 7 °C above the range. One-off runs
-with seeds 2 to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode. The unit sources
-here match far better than σ = 0.5 % (the ratio bench's static ratio has σ = 0.017 over 30 samples at tt, about
-0.34 % per unit), but dem_mode is the order that removes the lock, and it should become the default once the
-model can show the effect on the error row.
+barrel period is 15, not a multiple of six, and that point sits just above the range. One-off runs with seeds 2
+to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode.
+
+The shuffled order (design review C9) still steps every clock and visits every unit once in each group of six
+cycles, but an LFSR picks where each group starts and which way it runs, so no pattern of the bitstream meets the
+same units group after group. What is left is a random walk over the 682 groups, which is why its error is about
+five times below barrel order here and has no sharp peak. dem_mode stays lowest, because it shapes the unit errors
+rather than scrambling them, but it no longer steps every clock. The unit sources match far better than
+σ = 0.5 % (the ratio bench's static ratio has σ = 0.017 over 30 samples at tt, about 0.34 % per unit), and the
+choice of default is left to the model's study with the ratio bench's unit currents.
+
+Controller
+----------
+
+The logic bench (``make logic``, ``alstherm/logic_bench.py``) runs alstherm_ctrl with the real-number model of the
+macro in Icarus, once in the shuffled order and once in barrel order through BARREL_ORDER. rst_n is low from time
+zero and held across two clock edges, because Icarus leaves the outputs unknown when reset is released before the
+first edge. From then on every unknown output of the controller, and of dv, counts as a failure. In the middle of
+every cycle the bench checks run, int_rst, done, the count against the cycles with dv low so far, and the pointer
+against the order's reference. The rules that every rotating order keeps (each unit once in a group of six, never
+the same unit twice in a row) are checked apart from the reference. The cases are:
+
+- n_rot of 0, 1, 16, 682, 683 and 1023, and in dem_mode 0, 1, 16 and 682,
+- a start raised for one cycle while busy, one raised while busy and left high, and one held high through a whole
+  conversion, none of which may start another conversion,
+- conversions back to back after done,
+- rst_n asserted in idle, in the reset cycle, while converting in either mode, and in done with and without
+  bad_length.
+
+On commit 27a0af6 it made 111302 checks with no failure. On a copy with the planted fault fault_pointer_skip it
+reported 5301 failures, all in the shuffled order, because the patch leaves barrel order alone.
+
+The stock OpenROAD flow (``make flow``, ``flow/run_flow.py``) places and routes the controller on sky130hd with
+the slow (ss, 100 °C, 1.60 V) and the fast (ff, −40 °C, 1.95 V) Liberty, which bracket the product's 1.62 to
+1.98 V and 0 to 70 °C, and with 5 % derates on cells and nets, early and late. The clock is the product's 50 kHz.
+The tight budgets come from the macro: run and int_rst must settle 8 ns after the rising edge, because phase_gen
+waits about 9 ns for them, and sel_in must settle before the falling edge, when its latches close. dv is taken to
+arrive up to 2 µs after the rising edge. Port budgets count from the mean clock arrival at the registers, so the
+flow repairs timing once the tree is built and the SDC is read again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Routed
+   * - Worst setup slack, both corners
+     - at least 0 ns
+     - 5.942 ns (run and int_rst)
+   * - Worst hold slack, both corners
+     - at least 0 ns
+     - 0.102 ns
+   * - Detailed-routing DRC and antenna violations
+     - 0
+     - 0
+
+The figures come from ``signoff sim signoff/alstherm_dem.toml flow`` on commit 27a0af6, which took 6.6 minutes on
+one thread. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %, detailed routing started
+from 141 violations and took 6.5 minutes of a 9.8-minute flow, with the same verdict (setup 6.001 ns, hold
+0.098 ns, no violation).
 
 Top-plate switches
 ------------------
