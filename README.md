@@ -90,7 +90,10 @@ other block is a schematic.
 | The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
 | Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
-| Resolution, agreement, logic bench, flow | | no bench yet | |
+| Resolution, agreement | | no bench yet | |
+| Logic bench failures and unknown outputs | 0 | 0 of 111302 checks | `signoff sim signoff/alstherm_dem.toml logic` on commit 27a0af6, not yet in a CI run |
+| Controller's worst setup and hold slack, routed | at least 0 ns | 5.942 ns and 0.102 ns | slow and fast Liberty, 5 % derates, `signoff sim signoff/alstherm_dem.toml flow` on commit 27a0af6, not yet in a CI run |
+| Controller's routing DRC and antenna violations | 0 | 0 | the same run |
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
