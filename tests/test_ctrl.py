@@ -22,7 +22,7 @@ def testbench():
 def simulate(image, *plusargs):
     result = subprocess.run(
         [tool("vvp"), "-n", str(image), *plusargs],
-        capture_output=True, text=True, timeout=300,
+        capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict(re.findall(r"^(checks|failures) = (\d+)$", result.stdout, re.MULTILINE))

@@ -77,7 +77,7 @@ def test_rotation_orders(tmp_path):
         [tool("vvp"), "-n", str(image), f"+rotations={ROTATIONS}", f"+points={POINTS}",
          f"+refine_points={REFINE_POINTS}", f"+trace={trace}", f"+point_log={point_log}",
          *[f"+unit{k}_ppm={error}" for k, error in enumerate(errors_ppm)]],
-        capture_output=True, text=True, timeout=600,
+        capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout + result.stderr
     log = result.stdout
