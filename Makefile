@@ -12,7 +12,7 @@ LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN ?= build/signoff
 
-.PHONY: all rtl layout plot datasheet test pytest signoff conversion fit guesses gmid rotation-study cpu clean
+.PHONY: all rtl layout plot datasheet test pytest signoff conversion fit guesses gmid rotation-study logic flow cpu clean
 
 all: rtl layout $(GMID)
 
@@ -74,6 +74,14 @@ guesses:
 
 rotation-study: rtl
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
+
+# self-checking bench of the controller around the model, in both rotation orders, in build/logic
+logic:
+	$(PYTHON) -m alstherm.logic_bench
+
+# the stock OpenROAD flow on the controller, routed, at the slow and fast corners, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
 cpu: rtl layout
