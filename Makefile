@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alstherm_dem.toml
 CORE_CONFIG := signoff/alstherm_core.toml
+CROSSED_CONFIG := signoff/alstherm_crossed.toml
 RTL := rtl/alstherm_ctrl.sv rtl/alstherm_ctrl_cosim.sv
 COSIM := build/rtl/alstherm_ctrl_cosim.vvp
 GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
@@ -48,6 +49,7 @@ gmid:
 test: rtl layout $(GMID)
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CROSSED_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl
@@ -55,6 +57,7 @@ pytest: rtl
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CROSSED_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # main job: a 96-cycle conversion of the whole circuit at typical, 25 C, with a progress line every 24 cycles

@@ -425,9 +425,13 @@ everywhere but in two cases, and the modulator's conversion held everywhere.
      - ff, high res and cap, 25 °C
      - 0.244 °C against 0.2 °C with fb at 0.475 µm. Mended by fb at 0.45 µm (attempts below).
 
-The three cases are kept as rows on two corners of the project's own, ss_rc_low and ff_rc_high, in
-``signoff/alstherm_dem.toml``: startup_crossed, integrator_pm_crossed, and every locked row that names no corners,
-supply_shift among them.
+The three cases are kept as rows on two corners of the project's own, ss_rc_low and ff_rc_high, in a
+configuration of their own, ``signoff/alstherm_crossed.toml``, which shares the cells and transistor benches of
+``signoff/alstherm_blocks.toml`` with the front end's configuration. Its rows hold the transistor figures to the
+specification's limits there: start-up at 1.62 V at both temperature ends and at 1.98 V and 70 °C, both phase
+margins, the supply shift, the conversion error and the supply current. The model's rows (resolution and
+agreement) run at the specification's three corners only, because the agreement row alone would otherwise add six
+whole-circuit runs to CI.
 
 .. list-table::
    :header-rows: 1

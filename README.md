@@ -125,7 +125,11 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits. Two
 configurations include them: `signoff/alstherm_dem.toml` (kind models) judges the whole front end, with the drawn
 core extracted, and `signoff/alstherm_core.toml` (kind analog) judges the drawn core alone, its DRC, LVS and
-rotation-averaged ratio, and the planted faults of the core. The last line of each run is the verdict, and only
+rotation-averaged ratio, and the planted faults of the core. A third, `signoff/alstherm_crossed.toml`, runs the
+same transistor benches at two crossed corners of the project's own (ss with low resistors and capacitors at
+1.62 V and 0 °C, ff with high ones at 1.98 V and 70 °C) and holds them to the specification's limits.
+`signoff/alstherm_blocks.toml` holds the cells and transistor benches that the front end's and the crossed
+corners' configurations share. The last line of each run is the verdict, and only
 SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints that
 list.
 
@@ -142,13 +146,13 @@ list.
 | `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution bench |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
 | `doc/` | datasheet, design review table, design notes, and the picture of the drawn core with its script |
-| `signoff/` | the two configurations, the copied limits and the pending list |
+| `signoff/` | the three configurations, their shared cells and benches, the copied limits and the pending list |
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml` and `signoff/alstherm_dem.toml` |
+| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml`, `signoff/alstherm_crossed.toml` and `signoff/alstherm_dem.toml` |
 | `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
 | `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
 | `make plot` | `doc/core_layout.png` from the GDS |
