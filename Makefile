@@ -72,8 +72,20 @@ fit: layout
 guesses:
 	$(PYTHON) -m alstherm.guesses -j 3
 
-rotation-study: rtl
+# behavioural loop, then the model with the ratio bench's unit currents and parameters from block runs
+# at tt from 0 to 80 C, in build/rotation
+ROTATION := build/rotation
+ROTATION_SAMPLES := 30
+ROTATION_TEMPS := 0,10,20,30,40,50,60,70,80
+JOBS ?= 4
+
+rotation-study: rtl layout
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
+	$(SIGNOFF) sim $(CONFIG) ratio --corner tt --samples $(ROTATION_SAMPLES) -j $(JOBS) --out $(ROTATION)/ratio
+	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --samples 0 --at temp=$(ROTATION_TEMPS) -j $(JOBS) \
+		--out $(ROTATION)/params
+	$(PYTHON) -m alstherm.rotation_study $(ROTATION)/ratio/spec/ratio $(ROTATION)/params/spec/model_params \
+		--samples $(ROTATION_SAMPLES) -j $(JOBS) --out $(ROTATION)/check
 
 # self-checking bench of the controller around the model, in both rotation orders, in build/logic
 logic:

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import model_params, reading
 
 ROOT = Path(__file__).resolve().parents[1]
+TOP = "alstherm_conversion_tb"
 SOURCES = ("model/alstherm_conversion_tb.sv", "model/alstherm_afe_model.sv", "rtl/alstherm_ctrl.sv")
 PRINTED = ("count", "cycles", "vint_start", "vint_end", "vbe", "dvbe")
 
@@ -23,12 +24,13 @@ def tool(name):
     return path
 
 
-def compile_bench(folder, root=ROOT):
-    """The testbench, model and controller compiled into folder."""
-    image = Path(folder) / "conversion.vvp"
+def compile_bench(folder, root=ROOT, barrel=False):
+    """The testbench, model and controller compiled into folder, in the shuffled order or barrel order."""
+    image = Path(folder) / ("conversion_barrel.vvp" if barrel else "conversion.vvp")
     image.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), *(str(root / source) for source in SOURCES)],
-                            capture_output=True, text=True)
+    order = ["-P", f"{TOP}.BARREL_ORDER=1"] if barrel else []
+    result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", TOP, *order, "-o", str(image),
+                             *(str(root / source) for source in SOURCES)], capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
         raise ConversionError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
     return image
@@ -75,7 +77,7 @@ def mu_from_conversion(result, parameters):
 
 
 def conversion_96(parameters_file, folder):
-    """A 96-cycle conversion (n_rot 16, barrel order) from a parameters file, noise off.
+    """A 96-cycle conversion (n_rot 16, shuffled order) from a parameters file, noise off.
 
     Returns count, cycles, vint_start and vint_end in volts, and mu from count and residue.
     """

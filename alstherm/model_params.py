@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -752,3 +753,27 @@ def make_parameters_file(folder, temp=None, environ=None):
     path = folder / "afe_params.txt"
     write_parameters(path, parameters, f"block runs at {corner.name}, {temp:g} C")
     return path, parameters, report
+
+
+def main():
+    """The parameters file alone, in the command bench's own folder, with the block runs' main figures."""
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+            raise BlockRunError("SIGNOFF_DIR is not a folder: run this inside a signoff command bench")
+        path, parameters, report = make_parameters_file(folder)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+
+    print(f"temperature_c = {parameters['temperature_c']:g}")
+    print(f"ota_gain = {parameters['ota_gain']:.1f}")
+    print(f"comparator_offset_mv = {parameters['comparator_offset_v'] * 1e3:.4f}")
+    print(f"mirror_ratio = {parameters['mirror_ratio']:.6f}")
+    print(f"emitter_fit_error_uv = {report['emitter_fit_error_uv']:.4f}")
+    print(f"parameters file: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,9 @@
 
 // One conversion of alstherm_ctrl driving the model, started as the conversion deck starts the transistor
 // circuit: reset held across a clock edge, one start, the reset cycle, then 6*n_rot counted cycles.
-module alstherm_conversion_tb;
+module alstherm_conversion_tb #(
+    parameter bit BARREL_ORDER = 1'b0
+);
 
     localparam real HALF_PERIOD = 10000.0;
     localparam real HOLD_DELAY = 4000.0;
@@ -25,7 +27,7 @@ module alstherm_conversion_tb;
     real dvbe_sum = 0.0;
     real vint_start, vint_end;
 
-    alstherm_ctrl controller (.*);
+    alstherm_ctrl #(.BARREL_ORDER(BARREL_ORDER)) controller (.*);
     alstherm_afe_model afe (.clk, .run, .int_rst, .sel_in, .dv, .vint);
 
     always #(HALF_PERIOD) clk = ~clk;
