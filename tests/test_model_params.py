@@ -85,6 +85,17 @@ def test_environment_must_name_the_corner(tmp_path):
         model_params.corner_from_environment({**environ, "SIGNOFF_TEMP": "warm"})
 
 
+def test_parameters_bench_fails_outside_signoff(tmp_path, monkeypatch, capsys):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(key, raising=False)
+    assert model_params.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model_params.main() == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+    assert not (tmp_path / "afe_params.txt").exists()
+
+
 def test_comparator_offset_sign():
     # inp had to sit 2.5 mV below inn to win, so the offset adds +2.5 mV to inp - inn
     values = {"inp_wins_low": 0.0, "inp_wins_high": 1.0, "low": -2.6e-3, "high": -2.4e-3}
