@@ -456,10 +456,97 @@ modulator leaves each cycle and that was not found (second failures table, last 
 Rotation order
 --------------
 
-``make rotation-study`` (``tests/test_rotation_order.py``) drives the controller's own pointer sequences, from
-Icarus, through a behavioural first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ
-from 0.45 to 0.60 in steps of 2e-4 and then finely around each order's worst point. It gates nothing. The worst
-reading errors with 640 °C per unit of μ were these (commit cb01a2d). The last column keeps the μ that the
+The unit on e1 changes every clock, and the order in which the six units take their turn decides how their
+mismatch reaches the reading. An order that keeps step with the bitstream sends the ΔVBE transfers to the same
+units group after group, so the unit errors add up over the conversion instead of averaging out. The controller
+offers three orders: the shuffled order (the default), barrel order (BARREL_ORDER = 1) and dem_mode, which steps
+only after a ΔVBE transfer. ``make rotation-study`` compares them twice, in the model with the core's own unit
+currents and in a behavioural loop. Neither study gates anything, and the target is not part of CI.
+
+Model study
+~~~~~~~~~~~
+
+``alstherm/rotation_study.py`` takes the unit currents from the 30 mismatch samples of the ratio bench at tt
+(``signoff sim signoff/alstherm_dem.toml ratio --corner tt --samples 30``). Each run prints the ratio
+r = I(out5)/I(out1) of every phase, and with unit k on out1 that unit carries 1/(1 + r) of the total. The six
+shares add up to 1 within 1.4e-5 in every sample, and the unit errors have σ = 0.26 % (at most 0.62 %). The other
+parameters of the model come from block runs at tt at 0 to 80 °C in steps of 10 °C, through the bench
+``model_params``, which runs the resolution bench's block runs and writes the parameters file alone. No row reads
+it, and it runs only when named. Between those temperatures the parameters are interpolated linearly, the
+saturation currents in the log, and each sample's unit errors replace the block runs' own.
+
+For every order and sample, a 4092-cycle conversion with the noise off is read from its count and residue through
+the committed fit and compared with the reading of the same parameters with six equal units. A conversion of the
+model with the controller in Icarus takes about 0.25 s, which is too slow for the fine sweeps that the narrow
+peaks need, so the sweeps run on a vectorised Python mirror of the model's charge balance with the controller's
+three sequences. The steps are 0.002 °C from 0 to 80 °C, and 0.0001 °C over ±0.004 °C around the four largest
+peaks of each order. Before its figures are printed, the study runs the model in Icarus at 15 points (each order
+at 5, 37.5 and 70.7 °C and at its own worst points) and fails unless the mirror gives the same count and a residue
+within 1 µV. On the run below the counts were equal and the residues agreed within 1e-13 V.
+
+The figures of ``make rotation-study JOBS=2`` on commit d0a0651, which took 10.3 minutes with two processes
+(3.2 minutes of it the behavioural study and about 4 minutes the model study's sweeps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Worst error, 0 to 70 °C
+     - At, sample
+     - rms over samples there
+     - Worst error, 0 to 80 °C
+     - At, sample
+     - rms over samples there
+   * - shuffled (the default)
+     - +0.050 °C
+     - 18.703 °C, 30
+     - 0.013 °C
+     - +0.050 °C
+     - 18.703 °C, 30
+     - 0.013 °C
+   * - barrel
+     - +0.094 °C
+     - 41.724 °C, 8
+     - 0.030 °C
+     - −0.274 °C
+     - 71.023 °C, 30
+     - 0.057 °C
+   * - dem_mode
+     - +0.020 °C
+     - 18.718 °C, 22
+     - 0.014 °C
+     - +0.020 °C
+     - 18.718 °C, 22
+     - 0.014 °C
+
+μ = ½ reads 18.6 °C through the committed fit. There the OTA's finite gain (about 83 dB) gives the first-order
+loop a dead zone, and even six equal units read up to 0.030 °C low against their node voltages (the study's
+equal-units row), over 18.62 to 18.72 °C in a hand run of the mirror. Mismatch moves the edges of that zone a
+little in every order, and the shuffled order breaks it up, so the difference from equal units peaks there for
+the shuffled order and dem_mode. The study also prints each sample's error against its own
+node voltages (μ of the emitters averaged over the six phases, as the error bench takes it), where the dead zone
+counts against every order alike. From 0 to 70 °C the worst of those are −0.045 °C for the shuffled order
+(27.362 °C), −0.099 °C for barrel order (53.522 °C) and −0.031 °C for dem_mode (18.717 °C, the dead zone itself).
+A sweep of the shuffled order from the same inputs that leaves out 18.4 to 19.0 °C gave a worst of 0.041 °C
+against equal units, at 27.362 °C (hand run of the study's mirror).
+
+Barrel order locks at μ = 7/12, which reads 70.7 °C through the committed fit, at the top of the range. In a hand
+run of the mirror from 69 to 72 °C the worst error over the samples was 0.062 °C just below 70 °C, 0.24 °C at
+70.4 °C and 0.27 °C at 71.0 °C, and it fell below 0.06 °C only above 71.5 °C. The lock sits at a fixed μ, and
+before the trim a part can read up to 0.9 °C off (the untrimmed error in the sign-off run), so some parts would
+meet it inside the range.
+
+The shuffled order stays the default. Among the orders that rotate every clock it has about half of barrel
+order's worst error from 0 to 70 °C and a fifth of it up to 80 °C, with no peak at the top of the range. dem_mode
+is lower still, but it steps only after ΔVBE transfers, so it stays a mode.
+
+Behavioural study
+~~~~~~~~~~~~~~~~~
+
+``tests/test_rotation_order.py`` drives the controller's own pointer sequences, from Icarus, through a
+behavioural first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ from 0.45 to 0.60
+in steps of 2e-4 and then finely around each order's worst point. The worst reading errors with 640 °C per unit
+of μ were these (commit cb01a2d, and the same again in the run above). The last column keeps the μ that the
 committed fit reads as 0 to 70 °C.
 
 .. list-table::
@@ -487,16 +574,16 @@ committed fit reads as 0 to 70 °C.
      - 0.027 °C
 
 The barrel order does not remove the lock, it moves it. Near μ = 7/12 the number of ΔVBE transfers in a 36-cycle
-barrel period is 15, not a multiple of six, and that point sits just above the range. One-off runs with seeds 2
-to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode.
+barrel period is 15, not a multiple of six, and μ = 7/12 reads 70.7 °C through the committed fit, at the top of
+the range. Its worst μ of 0.58313 reads 70.57 °C and falls just outside the last column. One-off runs with seeds
+2 to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode.
 
 The shuffled order (design review C9) still steps every clock and visits every unit once in each group of six
 cycles, but an LFSR picks where each group starts and which way it runs, so no pattern of the bitstream meets the
 same units group after group. What is left is a random walk over the 682 groups, which is why its error is about
 five times below barrel order here and has no sharp peak. dem_mode stays lowest, because it shapes the unit errors
-rather than scrambling them, but it no longer steps every clock. The unit sources match far better than
-σ = 0.5 % (the ratio bench's static ratio has σ = 0.017 over 30 samples at tt, about 0.34 % per unit), and the
-choice of default is left to the model's study with the ratio bench's unit currents.
+rather than scrambling them. The loop has no leak, so it shows no dead zone at μ = ½, and its σ = 0.5 % is about
+twice the core's 0.26 %.
 
 Controller
 ----------

@@ -25,8 +25,8 @@ each one, the fix that the design carries, and the test or run that now covers i
      - The stability bench prints the headroom devices' margins (``op_*`` lines) at every corner and at 0 and
        70 °C. The startup row runs at ss with 70 °C.
    * - R2
-     - A modulo-6 rotation locks to the bitstream near μ = ½ (about 24 °C), so every ΔVBE transfer uses the same
-       three units for the whole conversion.
+     - A modulo-6 rotation locks to the bitstream near μ = ½ (18.6 °C through the committed fit), so every ΔVBE
+       transfer uses the same three units for the whole conversion.
      - serious
      - Barrel order in the controller (the starting unit advances each rotation), and dem_mode, which steps the
        pointer only after a ΔVBE transfer.
@@ -182,11 +182,17 @@ behavioural loop and belongs to the model.
        current under 8 µA at every corner as a project row.
      - README. supply_current_corners.
    * - C9
-     - Barrel order still locks to the bitstream near μ = 7/12, about 7 °C above the range.
+     - Barrel order still locks to the bitstream near μ = 7/12, which reads 70.7 °C through the committed fit, at
+       the top of the range. With the ratio bench's unit currents in the model it reads 0.27 °C off at 71.0 °C and
+       0.24 °C off at 70.4 °C.
      - moderate
-     - The default order is now shuffled. It still steps every clock and visits every unit once in each group
-       of six cycles, but an LFSR picks each group's start and direction, so it does not lock to the bitstream.
-       Barrel order stays behind a module parameter. The comparison of the three orders in the model, with the
-       ratio bench's unit currents, is not run yet.
-     - ``tests/test_rotation_order.py`` (behavioural loop, gates nothing). The logic_bench row checks the order
-       cycle by cycle. The model study is on the pending list.
+     - The default order is shuffled. It still steps every clock and visits every unit once in each group of six
+       cycles, but an LFSR picks each group's start and direction, so it does not lock to the bitstream. In the
+       model with the 30 samples of the ratio bench, its worst error against equal units is 0.050 °C from 0 to
+       80 °C, against 0.094 °C from 0 to 70 °C and 0.274 °C up to 80 °C for barrel order, so it stays the default.
+       Barrel order stays behind a module parameter, and dem_mode (0.020 °C) stays a mode because it does not
+       step every clock.
+     - ``make rotation-study``, outside CI: the model study (``alstherm/rotation_study.py``, figures in the design
+       notes, Rotation order) and the behavioural loop (``tests/test_rotation_order.py``). Neither gates anything.
+       ``tests/test_rotation_study.py`` checks the study's reader of the ratio logs and its mirror against the
+       model. The logic_bench row checks the order cycle by cycle.

@@ -156,7 +156,7 @@ list.
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
 | `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
-| `make rotation-study` | the rotation-order study of the design review's findings R2 and C9 |
+| `make rotation-study` | the rotation-order studies of the design review's findings R2 and C9, the behavioural loop and the model with the ratio bench's unit currents from 0 to 80 °C, in build/rotation (`JOBS=4` processes by default, about 10 minutes with 2) |
 | `make logic` | the logic bench, the controller around the real-number model in Icarus, in build/logic |
 | `make flow` | the stock OpenROAD flow on the controller, routed on sky130hd, in build/flow |
 | `make cpu` | CPU time of the whole-circuit conversion at typical |
