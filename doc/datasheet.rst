@@ -124,7 +124,7 @@ from a flip-flop.
    * - dem_mode
      - input
      - 1
-     - Latched at start. High steps the pointer only after a ΔVBE cycle, low (the default) uses barrel order.
+     - Latched at start. High steps the pointer only after a ΔVBE cycle, low (the default) uses the shuffled order.
    * - dv
      - input
      - 1
@@ -250,9 +250,11 @@ Each cycle has two phases, and every phase edge follows a clock edge.
        to e5 and vint falls by 16·Cu·ΔVBE/C_int (a ΔVBE cycle). If dv is low, Cbe moves from e5 to vss and vint
        rises by Cu·VBE/C_int (a VBE cycle).
 
-In barrel order the unit on e1 in counted cycle c (from 0) is (c + ⌊c/6⌋) mod 6, so each aligned group of six
-cycles is a full rotation and the first unit advances by one from group to group. With dem_mode high the pointer
-steps only after a ΔVBE cycle.
+The pointer starts every conversion on unit 0 and steps one unit up or down each clock, so each aligned group of
+six counted cycles is a full rotation. After each group it jumps 1 to 5 units up and takes a new direction, both
+from an 11-bit LFSR that every start restarts, so every conversion sees the same sequence and no unit runs on two
+clocks in a row. A controller built with BARREL_ORDER = 1 uses barrel order instead, in which the unit on e1 in
+counted cycle c (from 0) is (c + ⌊c/6⌋) mod 6. With dem_mode high the pointer steps only after a ΔVBE cycle.
 
 After done, count stays valid and vint holds the residue until the next start. A start with n_rot outside 1 to
 682 raises done and bad_length at the same edge and leaves count at 0.
@@ -315,7 +317,8 @@ Limitations
 * The resolution row is judged on the real-number model, and its noise is an estimate from .noise, because
   ngspice has no periodic noise analysis.
 * Barrel order locks to the bitstream near μ = 7/12, where the ΔVBE cycles of a 36-cycle barrel period fall on
-  the units unevenly. The example table gives the temperature at which that happens. dem_mode removes the lock,
-  and a behavioural study of both orders is in the design notes (Rotation order).
+  the units unevenly. The example table gives the reading there, 70.7 °C with the committed fit. The default
+  shuffled order and dem_mode do not lock, and the design notes (Rotation order) compare the three orders in the
+  model.
 * Supply noise, clock jitter and substrate coupling from the SoC were not simulated.
 * The fit was made at typical, and the trim is defined at 25 °C only.
