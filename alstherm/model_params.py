@@ -456,14 +456,16 @@ ve5q e5q 0 {e5}
 
 * the modulator's vcm decoupling, 2 pF
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* one vcm filter, as in alstherm_afe, with its switch open as in a conversion
+xfilter vcm vcm_filtered 0 0 vcm_filter
 
 * phi1: u closes the OTA in unity gain while the bottom plates sample
-xint_p1 vdd 0 e1q e5q vcm nbias vint_p1 vint_p1 sn_p1 ci_p1 vdd 0 vdd 0 vdd 0 0 sc_integrator
+xint_p1 vdd 0 e1q e5q vcm_filtered nbias vint_p1 vint_p1 sn_p1 ci_p1 vdd 0 vdd 0 vdd 0 0 sc_integrator
 xcmp_p1 vdd 0 vint_p1 ci_p1 0 oa_p1 ob_p1 comparator
 cw_vint_p1 vint_p1 0 10f
 
 * phi2 after a dVBE transfer: fb closed, both bottom plates on e5, vint held by a 1 GOhm path, as in the stability bench
-xint_p2 vdd 0 e1q e5q vcm nbias vint_p2 vint_p2 sn_p2 ci_p2 0 vdd vdd 0 0 vdd 0 sc_integrator
+xint_p2 vdd 0 e1q e5q vcm_filtered nbias vint_p2 vint_p2 sn_p2 ci_p2 0 vdd vdd 0 0 vdd 0 sc_integrator
 xcmp_p2 vdd 0 vint_p2 ci_p2 0 oa_p2 ob_p2 comparator
 cw_vint_p2 vint_p2 0 10f
 vshift_p2 vint_p2 vdc_p2 0

@@ -40,6 +40,8 @@ xc5be c5be 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * nbias and vcm loads of the modulator
 xmirror vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* one vcm filter, as in alstherm_afe, with its switch open as in a conversion, feeding every copy below
+xfilter vcm vcm_filtered 0 0 vcm_filter
 
 
 * Integrator in its three feedback configurations, each a copy of sc_integrator with its switches held,
@@ -50,7 +52,7 @@ ve1 e1s 0 0.5986
 ve5 e5s 0 0.640
 
 * p1
-xint_p1 vdd 0 e1_p1 e5_p1 vcm nbias out_p1 vint_p1 sn_p1 ci_p1 vdd 0 vdd 0 vdd 0 0 sc_integrator
+xint_p1 vdd 0 e1_p1 e5_p1 vcm_filtered nbias out_p1 vint_p1 sn_p1 ci_p1 vdd 0 vdd 0 vdd 0 0 sc_integrator
 vprobe_p1 vint_p1 out_p1 dc 0 ac 0
 iprobe_p1 0 vint_p1 dc 0 ac 0
 xcmp_p1 vdd 0 vint_p1 ci_p1 0 oa_p1 ob_p1 comparator
@@ -61,7 +63,7 @@ ce1_p1 e1_p1 0 0.5p
 ce5_p1 e5_p1 0 0.5p
 
 * p2h
-xint_p2h vdd 0 e1_p2h e5_p2h vcm nbias out_p2h vint_p2h sn_p2h ci_p2h 0 vdd vdd 0 0 vdd 0 sc_integrator
+xint_p2h vdd 0 e1_p2h e5_p2h vcm_filtered nbias out_p2h vint_p2h sn_p2h ci_p2h 0 vdd vdd 0 0 vdd 0 sc_integrator
 vprobe_p2h vint_p2h out_p2h dc 0 ac 0
 iprobe_p2h 0 vint_p2h dc 0 ac 0
 xcmp_p2h vdd 0 vint_p2h ci_p2h 0 oa_p2h ob_p2h comparator
@@ -74,7 +76,7 @@ vshift_p2h vint_p2h vdc_p2h 0.2
 rdc_p2h vdc_p2h sn_p2h 1e9
 
 * p2l
-xint_p2l vdd 0 e1_p2l e5_p2l vcm nbias out_p2l vint_p2l sn_p2l ci_p2l 0 vdd vdd 0 0 vdd 0 sc_integrator
+xint_p2l vdd 0 e1_p2l e5_p2l vcm_filtered nbias out_p2l vint_p2l sn_p2l ci_p2l 0 vdd vdd 0 0 vdd 0 sc_integrator
 vprobe_p2l vint_p2l out_p2l dc 0 ac 0
 iprobe_p2l 0 vint_p2l dc 0 ac 0
 xcmp_p2l vdd 0 vint_p2l ci_p2l 0 oa_p2l ob_p2l comparator

@@ -3,6 +3,7 @@ alstherm_dem bias start-up after a 10 us supply ramp
 .include ../spice/ptat_bias.sp
 .include ../spice/unit_array.sp
 .include ../spice/pnp_quad.sp
+.include ../spice/sc_integrator.sp
 .include bias_core.inc
 .include guesses.inc
 
@@ -16,6 +17,12 @@ vsel2 seldrv2 0 0
 vsel3 seldrv3 0 0
 vsel4 seldrv4 0 0
 vsel5 seldrv5 0 0
+
+* the modulator's load on vcm at power-up: its decoupling, and its filter with the switch closed, because
+* phase_gen holds g_rst high until the first conversion
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xfilter vcm vcm_filtered g_rst 0 vcm_filter
+rg_rst vdd g_rst 1k
 
 * Rb replica at the same corner and temperature
 * A copy of Rb's five segments carries a known current, so Rb is read as V/I. This also follows

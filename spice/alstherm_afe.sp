@@ -14,7 +14,8 @@ xbias vdd vss vbp vbp vbpc nbias vcm ptat_bias
 xcore vdd vss vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 e1 e5 bipolar_core
 
 * modulator
-xint vdd vss e1 e5 vcm nbias vint vint sn ci g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst sc_integrator
+xfilter vcm vcm_filtered g_rst vss vcm_filter
+xint vdd vss e1 e5 vcm_filtered nbias vint vint sn ci g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst sc_integrator
 xcmp vdd vss vint ci strobe oa ob comparator
 xphase vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 oa ob
 + strobe sel0 sel1 sel2 sel3 sel4 sel5 dv g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst phase_gen

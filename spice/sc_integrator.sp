@@ -1,4 +1,4 @@
-* sc_integrator: CDS switched-capacitor integrator around int_ota
+* sc_integrator: CDS switched-capacitor integrator around int_ota, and the filter of its vcm
 
 .include int_ota.sp
 
@@ -8,17 +8,7 @@
 .subckt sc_integrator vdd vss e1 e5 vcm nbias out vint sn ci g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb
 + g_rst
 
-xota vdd vss vcm_filtered sn out nbias int_ota
-
-* vcm filter, 2.9 MOhm and 9.4 pF, a time constant of 25 to 29 us over the corners
-* vcm carries the bias's current noise times the 1.44 MOhm above nbias, and CDS takes out only what stays
-* still over the 10 us between the two sampling edges. The filter holds the OTA's reference still across a
-* cycle. Its switch shorts the resistor while g_rst is high, so the reference settles during power-up and
-* the reset cycle instead of drifting into the first cycles of a conversion.
-xrfilter_a vcm rfilter vss sky130_fd_pr__res_high_po w=0.35 l=1445
-xrfilter_b rfilter vcm_filtered vss sky130_fd_pr__res_high_po w=0.35 l=1445
-xcfilter vss vcm_filtered vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ MOS capacitor, inverted at 0.8 V
-xsfilter vcm g_rst vcm_filtered vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xota vdd vss vcm sn out nbias int_ota
 
 * Cu, the unit of every capacitor below: a square cap_mim_m3_1 whose side gives cu at the kit's typical
 * densities (2 fF/um2 of area, 0.19 fF/um of edge, sides 25 nm short of drawn), on the 5 nm grid
@@ -74,3 +64,16 @@ cwire_ci ci vss 5f
 cwire_bdv bdv vss 20f
 cwire_bbe bbe vss 3f
 .ends sc_integrator
+
+* vcm filter for the integrator's reference, 2.9 MOhm and 9.4 pF, a time constant of 25 to 29 us over the
+* corners. vcm carries the bias's current noise times the 1.44 MOhm above nbias, and CDS removes only what
+* stays still over the 10 us between the two sampling edges, so the OTA takes vcm through this filter.
+* The switch shorts the resistor while g_rst is high, so the filtered reference settles during power-up
+* and the reset cycle instead of drifting into the first cycles of a conversion. The parent places one
+* filter: its load on vcm is part of the bias loop, through nbias and the bias OTA's output sink.
+.subckt vcm_filter vcm filtered g_rst vss
+xr_a vcm r_mid vss sky130_fd_pr__res_high_po w=0.35 l=1445
+xr_b r_mid filtered vss sky130_fd_pr__res_high_po w=0.35 l=1445
+xc vss filtered vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ MOS capacitor, inverted at 0.8 V
+xs vcm g_rst filtered vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends vcm_filter
