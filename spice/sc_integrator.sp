@@ -65,12 +65,11 @@ cwire_bdv bdv vss 20f
 cwire_bbe bbe vss 3f
 .ends sc_integrator
 
-* vcm filter for the integrator's reference, 2.9 MOhm and 9.4 pF, a time constant of 25 to 29 us over the
-* corners. vcm carries the bias's current noise times the 1.44 MOhm above nbias, and CDS removes only what
-* stays still over the 10 us between the two sampling edges, so the OTA takes vcm through this filter.
-* The switch shorts the resistor while g_rst is high, so the filtered reference settles during power-up
-* and the reset cycle instead of drifting into the first cycles of a conversion. The parent places one
-* filter: its load on vcm is part of the bias loop, through nbias and the bias OTA's output sink.
+* vcm filter, 2.9 MOhm and 9.4 pF, 25 to 29 us over the corners
+* vcm carries the bias's current noise times the 1.44 MOhm above nbias, and CDS removes only what stays still
+* over the 10 us between the sampling edges. The switch shorts the resistor while g_rst is high, so the
+* filtered reference settles during power-up and the reset cycle. Place one filter on vcm: its load there is
+* part of the bias loop, through nbias and the bias OTA's output sink.
 .subckt vcm_filter vcm filtered g_rst vss
 xr_a vcm r_mid vss sky130_fd_pr__res_high_po w=0.35 l=1445
 xr_b r_mid filtered vss sky130_fd_pr__res_high_po w=0.35 l=1445
