@@ -545,7 +545,8 @@ A deck of one res_high_po checks that the kit's linear poly resistor makes 4kTR.
 The resolution bench (``python3 -m alstherm.resolution``) converts 4092 cycles once without noise and with
 seeds 1 to 60. resolution_c is the rms of the reading from the count alone against the noise-free reading from
 count and residue, so quantisation counts, and resolution_residue_c is the same from count and residue. The
-figures of ``signoff sim signoff/alstherm_dem.toml resolution --corner X`` on commit 09015f8:
+figures of ``signoff sim signoff/alstherm_dem.toml resolution --corner X`` on commit 09015f8, before the vcm
+filter (next section), were:
 
 .. list-table::
    :header-rows: 1
@@ -586,6 +587,115 @@ units are written once. The side is 6.91 µm (99.7 fF at tt) against the 6.92 µ
 on the summing node stays. With the fault the model read 0.831, 0.469 and 2.08 °C at tt, slow_cold and
 fast_hot (30 seeds, a scratch copy of commit 8f42326 with the patch), more than twice the limit at every
 corner.
+
+vcm filter
+----------
+
+The resolution row missed at slow_cold by 0.0009 °C, and the summing node's noise was its largest term. Most of
+that noise came from vcm. vcm is the unit current through the 1.44 MΩ res_high_po above the nbias diode, so the
+current noise of the PTAT loop reaches vcm multiplied by about 5.6, and the 2 pF on vcm leaves it flat up to
+about 55 kHz. Any change of the OTA's reference between the end of φ1 and the end of φ2, 10 µs apart, puts
+(Cdv + Cbe + Csn)·Δvcm into C_int.
+
+The OTA now takes vcm through vcm_filter, which ``spice/sc_integrator.sp`` defines and alstherm_afe places once:
+2.9 MΩ of res_high_po and a 9.4 pF MOS capacitor (nfet_01v8, two of 40/16, inverted at 0.8 V), a time constant
+of 25 µs at fast_hot to 29 µs at slow_cold. An lvt switch shorts the resistor while g_rst is high, so the
+filtered reference follows vcm during power-up and the reset cycle and does not drift into the first cycles of
+a conversion. The resistor is a res_high_po so that its own noise shows in .noise. By estimate it adds about
+15 µV to the per-cycle figure, 2kT/C·(1 − e^(−T/τ)) with T = 10 µs.
+
+A few things about the filter are worth knowing:
+
+* Its load on vcm is part of the bias loop, because the bias OTA's output sink mirrors nbias, whose current
+  comes through the vcm resistor. With a filter inside each of the stability bench's three integrator copies,
+  the bias loop's phase margin at tt read 82.9° to 85.1°, against 77.9° to 80.4° with one filter and 71.0° to
+  74.0° with none. alstherm_afe, the stability bench and the model's integrator deck therefore place one filter,
+  which feeds every integrator copy, and ``tests/test_vcm_filter.py`` checks that.
+* At power-up the switch is closed, so vcm carries the filter's 9.4 pF besides its own 2 pF. The startup bench
+  had neither and now carries both. The unit current came within 1 % of its final value at 138.5 µs at tt and
+  0 °C (69 µs without the load), and at 174.5 µs at slow_cold and 0 °C, against the row's 500 µs.
+* When g_rst falls, the switch's gate pulls vcm down by about 110 µV, which vcm recovers within a few
+  microseconds, and the filtered node then moves by about 30 µV over the first 100 µs of the conversion (hand
+  run of the conversion deck at tt with both nodes saved). That is about 0.002 °C in a 96-cycle reading.
+* The switch leaves on the capacitor the noise that vcm has when it opens, and that sample decays through the
+  first cycles. We estimate 0.001 °C rms in a 4092-cycle reading, and the model leaves it out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Attempt on the resolution
+     - Figures
+     - Run
+   * - 1. The filter inside sc_integrator, so that every integrator copy in a bench carried its own
+     - resolution_c 0.0750, 0.0809 and 0.0631 °C at tt, slow_cold and fast_hot (summing node 302, 383 and
+       314 µV a cycle). At tt the bias loop had 82.9° to 85.1° from three filters on vcm, the integrator
+       100.4° to 100.9°, the conversion error was −0.153 °C and the start-up error 0 %.
+     - ``signoff sim signoff/alstherm_dem.toml BENCH --corner X`` on commit c465a39
+   * - 2. The same filter as its own subcircuit, one on vcm in every deck, and the startup bench with the
+       modulator's load on vcm
+     - Met at every corner, and kept (table below).
+     - the same commands on commit b5a76f4
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of attempt 2
+     - tt
+     - slow_cold
+     - fast_hot
+   * - resolution_c
+     - 0.0750 °C
+     - 0.0758 °C
+     - 0.0652 °C
+   * - resolution_residue_c
+     - 0.0586 °C
+     - 0.0634 °C
+     - 0.0547 °C
+   * - Summing node, per cycle
+     - 306 µV
+     - 386 µV
+     - 320 µV
+   * - Bias loop phase margin, 0 and 70 °C
+     - 77.9° to 80.4°
+     - 78.9° to 81.9°
+     - 76.3° to 78.4°
+   * - Integrator phase margin, 0 and 70 °C
+     - 100.4° to 100.9°
+     - 104.5° to 105.1°
+     - 95.8° to 96.2°
+   * - Start-up error at 500 µs
+     - 0 %
+     - 0 %
+     - not run
+   * - Conversion error, 96 cycles, no mismatch
+     - −0.153 °C
+     - −0.228 °C
+     - −0.236 °C
+   * - Supply shift
+     - 0.079 °C
+     - not run
+     - not run
+
+The same commands on the parent commit 5b2df34, on the same machine, gave a conversion error of −0.142 °C at
+tt, 71.0° to 74.0° in the bias loop, 100.5° to 101.1° in the integrator and a supply shift of 0.082 °C. The
+conversion error at tt moved by −0.011 °C, of which the hand run above puts about 0.002 °C on the filter's
+settling. The rest was not traced. At slow_cold and fast_hot the conversion error is within 0.002 °C of the
+clean-clone run of commit e6da0e2. The 96-cycle conversion at tt took 170 s of CPU (``/usr/bin/time`` around
+``signoff sim signoff/alstherm_dem.toml conversion --corner tt --samples 0``, with other simulations on the
+machine). With the filter, the planted fault ``fault_capacitor_prefix`` read 0.433 °C at slow_cold (60 seeds,
+a scratch copy of commit b5a76f4 with the patch), still more than twice the limit. tt and fast_hot were not
+run with the fault.
+
+The estimate of the summing node's noise errs high. What remains of it is mostly the OTA's own noise, sampled
+at the end of φ1, and the noise of the bottom-plate switches. The switches' noise reaches sn above the OTA's
+bandwidth, where sn follows the bottom plates through Cdv and no charge moves, so v(sn) counts it even though
+kT/C is added on top. In a hand copy of the integrator deck at slow_cold, the charge on the summing node taken
+as (Cdv·(sn − bdv) + Cbe·(sn − bbe) + Csn·sn)/(Cdv + Cbe + Csn) gave 438 µV a cycle without the filter and
+200 µV with it, against 547 and 385 µV from v(sn). Above 2 MHz most of sn's noise came from Cdv's switch to e1.
+The bench keeps v(sn). ΔVBE's 631 µV a cycle at slow_cold is the flicker noise of pnp_quad's PNPs (598 µV of it
+in a .noise run that kept each device's share, against 97 µV from the unit sources), and it was left as it is
+because the row is met without touching the drawn core.
 
 Top-plate switches
 ------------------

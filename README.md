@@ -82,7 +82,7 @@ other block is a schematic.
 | The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
 | Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
-| Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0916 °C (tt), 0.1009 °C (slow_cold, missed), 0.0904 °C (fast_hot) | `signoff sim` of the resolution bench on commit 09015f8, 60 seeds |
+| Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0750 °C (tt), 0.0758 °C (slow_cold), 0.0652 °C (fast_hot) | `signoff sim` of the resolution bench on commit b5a76f4, 60 seeds, with the vcm filter (design notes) |
 | Agreement, logic bench, flow | | no bench yet | |
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
