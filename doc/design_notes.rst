@@ -682,7 +682,8 @@ tt, 71.0° to 74.0° in the bias loop, 100.5° to 101.1° in the integrator and 
 conversion error at tt moved by −0.011 °C, of which the hand run above puts about 0.002 °C on the filter's
 settling. The rest was not traced. At slow_cold and fast_hot the conversion error is within 0.002 °C of the
 clean-clone run of commit e6da0e2. At the crossed corners the start-up error was 0 to 0.0007 % at ff_rc_high,
-and at ss_rc_low the integrator had 94.1° and the bias loop 75.0° to 77.4°. The 96-cycle conversion at tt took 170 s of CPU (``/usr/bin/time`` around
+and at ss_rc_low the integrator had 94.1° and the bias loop 75.0° to 77.4°. The 96-cycle conversion at tt
+took 170 s of CPU (``/usr/bin/time`` around
 ``signoff sim signoff/alstherm_dem.toml conversion --corner tt --samples 0``, with other simulations on the
 machine). With the filter, the planted fault ``fault_capacitor_prefix`` read 0.433 °C at slow_cold (60 seeds,
 a scratch copy of commit b5a76f4 with the patch), still more than twice the limit. tt and fast_hot were not
