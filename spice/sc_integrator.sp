@@ -1,4 +1,4 @@
-* sc_integrator: CDS switched-capacitor integrator around int_ota
+* sc_integrator: CDS switched-capacitor integrator around int_ota, and the filter of its vcm
 
 .include int_ota.sp
 
@@ -64,3 +64,15 @@ cwire_ci ci vss 5f
 cwire_bdv bdv vss 20f
 cwire_bbe bbe vss 3f
 .ends sc_integrator
+
+* vcm filter, 2.9 MOhm and 9.4 pF, 25 to 29 us over the corners
+* vcm carries the bias's current noise times the 1.44 MOhm above nbias, and CDS removes only what stays still
+* over the 10 us between the sampling edges. The switch shorts the resistor while g_rst is high, so the
+* filtered reference settles during power-up and the reset cycle. Place one filter on vcm: its load there is
+* part of the bias loop, through nbias and the bias OTA's output sink.
+.subckt vcm_filter vcm filtered g_rst vss
+xr_a vcm r_mid vss sky130_fd_pr__res_high_po w=0.35 l=1445
+xr_b r_mid filtered vss sky130_fd_pr__res_high_po w=0.35 l=1445
+xc vss filtered vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ MOS capacitor, inverted at 0.8 V
+xs vcm g_rst filtered vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends vcm_filter
