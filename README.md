@@ -59,8 +59,9 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit b714c4d (8 cores,
-2026-12-20, 12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit e6da0e2 (8 cores,
+2026-12-20, 16 minutes with other simulations sharing the machine), whose figures are equal, value for value, to
+those of the earlier clean-clone run of commit b714c4d (12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
 a row of the model, the logic or the flow that is not built yet (see `signoff/pending`). unit_array and pnp_quad
 are drawn and every bench below simulates their extracted netlist, with the capacitance of their wiring. Every
 other block is a schematic.
@@ -81,12 +82,13 @@ other block is a schematic.
 | The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
 | Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
-| Resolution, agreement, logic bench, flow | | no bench yet | |
+| Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0916 °C (tt), 0.1009 °C (slow_cold, missed), 0.0904 °C (fast_hot) | `signoff sim` of the resolution bench on commit 09015f8, 60 seeds |
+| Agreement, logic bench, flow | | no bench yet | |
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
 1.98 V, 70 °C, high res and cap), where an earlier design failed. The 0.3 °C stretch goal of the trimmed error is
-missed at slow_cold (−0.376 °C, two of 895 values).
+missed at slow_cold (−0.376 °C, at two of the 900 points of the mismatch sweeps, 60 runs of 15 temperatures).
 
 ## Quick start
 
@@ -102,7 +104,8 @@ whole sign-off of both configurations:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
-layout of the core, and calls `make test`. It took 12 minutes on 8 cores in the run above.
+layout of the core, and calls `make test`. It took 12 minutes on an otherwise idle machine of 8 cores (commit b714c4d)
+and 16 minutes with other simulations running beside it (commit e6da0e2).
 
 ## Sign-off
 
@@ -121,10 +124,11 @@ list.
 | `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
 | `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `model/` | the real-number model of alstherm_afe and its conversion testbench |
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
-| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution bench |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
-| `doc/` | design review table, design notes, and the picture of the drawn core with its script |
+| `doc/` | datasheet, design review table, design notes, and the picture of the drawn core with its script |
 | `signoff/` | the two configurations, the copied limits and the pending list |
 
 ## Make targets
@@ -135,6 +139,7 @@ list.
 | `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
 | `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
 | `make plot` | `doc/core_layout.png` from the GDS |
+| `make datasheet` | the datasheet's table, worked example and plots from the sign-off run in `build/signoff` (`RUN=folder` for another) |
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
 | `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
