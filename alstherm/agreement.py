@@ -1,23 +1,23 @@
-"""Model against transistors: one 96-cycle conversion of each at the corner and temperature, read from count and residue."""
+"""Model against transistors: a 96-cycle conversion of each at the corner and temperature, read from count and residue."""
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import conversion_post, decks, reading
+from . import conversion_post, decks, model_conversion, model_params, reading
 from .waveform import Waveforms
 
 BENCH = decks.ROOT / "benches" / "conversion.sp"
 
 
-def transistor_conversion(environment, fit):
-    """The conversion bench's deck on signoff's netlist (extracted core included), run and read by its post script."""
-    folder = Path(environment["SIGNOFF_DIR"])
-    deck = folder / "whole_circuit.sp"
-    deck.write_text(decks.compose(BENCH, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                  "alstherm_dem agreement: whole circuit on transistors, one 96-cycle conversion"))
-    decks.run_ngspice(deck, folder)
+def transistor_conversion(corner, folder, fit):
+    """The conversion bench's deck on signoff's netlist (the drawn core extracted), read by its post script."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = decks.compose(BENCH, corner.header, corner.netlist,
+                         "alstherm_dem agreement: whole circuit on transistors, one 96-cycle conversion")
+    model_params.run_ngspice(folder, "whole_circuit", deck)
 
     waves = Waveforms(folder / "conversion.txt", conversion_post.NEEDED)
     threshold = float(np.max(waves["clk"])) / 2
@@ -29,18 +29,33 @@ def transistor_conversion(environment, fit):
     return result
 
 
+def model_conversion_reading(folder, fit):
+    """Block runs at the corner and temperature, then the same conversion of controller and model, noise off."""
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters_file, _, _ = model_params.make_parameters_file(folder)
+    result = model_conversion.run(model_conversion.compile_bench(folder), parameters_file, 16)
+    residue = result["vint_end"] - result["vint_start"]
+    mu = reading.mu_from_count(result["count"], result["cycles"], residue, result["vbe"], result["dvbe"])
+    return {**result, "residue_v": residue, "reading_c": float(fit.reading(reading.x_from_mu(mu)))}
+
+
 def main():
     try:
-        environment = decks.signoff_environment()
+        corner = model_params.corner_from_environment()
+        folder = Path(os.environ["SIGNOFF_DIR"])
         fit = reading.load_fit()
-        transistors = transistor_conversion(environment, fit)
-    except (OSError, RuntimeError, ValueError) as error:
+        transistors = transistor_conversion(corner, folder / "transistors", fit)
+        model = model_conversion_reading(folder / "model", fit)
+    except (OSError, KeyError, RuntimeError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
-    print(f"transistor_count = {transistors['count']}")
-    print(f"transistor_residue_v = {transistors['residue_v']:.6f}")
-    print(f"transistor_reading_c = {transistors['reading_c']:.4f}")
+    # both readings with the same nominal capacitor ratios, as a user reads the macro
+    for label, result in (("transistor", transistors), ("model", model)):
+        print(f"{label}_count = {result['count']}")
+        print(f"{label}_residue_v = {result['residue_v']:.6f}")
+        print(f"{label}_reading_c = {result['reading_c']:.4f}")
+    print(f"agreement_c = {model['reading_c'] - transistors['reading_c']:.4f}")
     return 0
 
 
