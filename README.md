@@ -45,9 +45,9 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 |---|---|---|---|
 | clk | input | 1 | the same 50 kHz clock as the macro |
 | rst_n | input | 1 | low returns to idle with run low and holds the integrator in reset until the first start |
-| start | input | 1 | sampled high at a rising edge starts a conversion; ignored while busy |
+| start | input | 1 | a rising edge of start (low at one rising clock edge, high at the next) starts a conversion; ignored while busy, and held high it runs one conversion only |
 | n_rot | input | 10 | rotations to convert, latched at start; 1 to 682 gives 6·n_rot cycles (682 gives 4092) |
-| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses barrel order |
+| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses the shuffled order |
 | dv | input | 1 | the macro's decision |
 | sel_in | output | 6 | one-hot rotation pointer to the macro |
 | int_rst | output | 1 | integrator reset, high in the first cycle of a conversion and from reset to the first start |
@@ -56,6 +56,15 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 | done | output | 1 | high from the end of a conversion until the next start |
 | bad_length | output | 1 | with done, n_rot was 0 or above 682 and nothing was converted |
 | count | output | 12 | VBE transfers (cycles with dv low) of the last conversion |
+
+The pointer starts every conversion on unit 0. In the shuffled order it steps one unit up or down each clock,
+so every group of six counted cycles visits each unit once. After each group it jumps 1 to 5 units up and takes a
+new direction, both from an 11-bit LFSR (x¹¹ + x⁹ + 1) that every start restarts from 0x5A7. The order therefore
+does not lock to the bitstream, no unit runs on two clocks in a row, and every conversion sees the same sequence.
+The first 18 units are 0 1 2 3 4 5, 1 2 3 4 5 0, 1 2 3 4 5 0, and the first downward group is the sixth
+(2 1 0 5 4 3). The module parameter BARREL_ORDER = 1 selects barrel order instead, in which each rotation starts one
+unit further on, and dem_mode overrides both. Because start is taken on its rising edge, a start that rises while
+busy is dropped, even if it is still high when the conversion ends.
 
 ## Results
 
@@ -83,7 +92,10 @@ other block is a schematic.
 | Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
 | Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0916 °C (tt), 0.1009 °C (slow_cold, missed), 0.0904 °C (fast_hot) | `signoff sim` of the resolution bench on commit 09015f8, 60 seeds |
-| Agreement, logic bench, flow | | no bench yet | |
+| Agreement | | no bench yet | |
+| Logic bench failures and unknown outputs | 0 | 0 of 111302 checks | `signoff sim signoff/alstherm_dem.toml logic` on commit 27a0af6, not yet in a CI run |
+| Controller's worst setup and hold slack, routed | at least 0 ns | 5.942 ns and 0.102 ns | slow and fast Liberty, 5 % derates, `signoff sim signoff/alstherm_dem.toml flow` on commit 27a0af6, not yet in a CI run |
+| Controller's routing DRC and antenna violations | 0 | 0 | the same run |
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
@@ -125,6 +137,7 @@ list.
 | `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `model/` | the real-number model of alstherm_afe and its conversion testbench |
+| `flow/` | the OpenROAD flow script of the controller, with its design configuration and SDC |
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
 | `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution bench |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
@@ -143,5 +156,7 @@ list.
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
 | `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
-| `make rotation-study` | the rotation-order study of the design review's finding R2 |
+| `make rotation-study` | the rotation-order study of the design review's findings R2 and C9 |
+| `make logic` | the logic bench, the controller around the real-number model in Icarus, in build/logic |
+| `make flow` | the stock OpenROAD flow on the controller, routed on sky130hd, in build/flow |
 | `make cpu` | CPU time of the whole-circuit conversion at typical |
