@@ -33,7 +33,8 @@ ROLES = {"cdv": {"sn", "bdv"}, "cbe": {"sn", "bbe"}, "cint": {"ci", "vint"}}
 NAMES = ("temperature_c", "vcm_v", "ota_offset_v", "ota_gain", "comparator_offset_v", "cdv_f", "cbe_f", "cint_f",
          "csn_f", "rb_ohm", "bias_dvbe_v", "bias_offset_v", "beta_bias", "mirror_ratio",
          *(f"unit_error{k}" for k in range(PHASES)), "beta_q1", "beta_q5", "emission", "is_q1_a", "is_q5_a",
-         "noise_vbe_v", "noise_dvbe_v", "noise_sn_v")
+         "noise_vbe_v", "noise_dvbe_v", "noise_sn_v", "charge_after_dvbe_coulomb", "charge_after_vbe_coulomb",
+         "charge_first_coulomb")
 
 # Sanity ranges of the operating point: a false state of the bias once held vcm kilovolts below ground
 VCM_RANGE = (0.4, 1.2)
@@ -708,6 +709,11 @@ def block_parameters(corner, temp, folder, root=ROOT):
         "noise_dvbe_v": reading_noise(*read_spectrum(folder / "noise_dvbe.txt")),
         "noise_sn_v": cds_noise(*read_spectrum(folder / "noise_sn1.txt"), read_spectrum(folder / "noise_sn2.txt")[1]),
     }
+
+    # charge that each transfer leaves for the next cycle, from a transient of the modulator
+    from . import transfer_charge  # it builds on this module
+    parameters |= transfer_charge.charges(corner, temp, folder, parameters)
+
     report = {"emitter_fit_error_uv": emitter_error * 1e6, "resistor_noise_ratio": ratio,
               "bias_current_a": bias_current}
     return parameters, report

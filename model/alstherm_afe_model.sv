@@ -4,7 +4,8 @@
 // cycle as the transistor macro. Every phase follows a clock edge about 10 ns late as in phase_gen: at
 // the rising edge (with run high) fb opens and the comparator decides on the charge of C_int, and at
 // the falling edge the bottom plates are sampled and the chosen capacitor transfers. The charge
-// equations carry the OTA's finite gain, and each cycle can add seeded noise sized from .noise.
+// equations carry the OTA's finite gain and the charge that each transfer leaves for the next cycle,
+// and each cycle can add seeded noise sized from .noise.
 module alstherm_afe_model (
     input  logic       clk,
     input  logic       run,
@@ -19,7 +20,7 @@ module alstherm_afe_model (
     localparam real KELVIN = 273.15;
     localparam real PHASE_DELAY = 10.0;
     localparam real DECISION_DELAY = 20.0;
-    localparam integer PARAMETERS = 28;
+    localparam integer PARAMETERS = 31;
 
     // parameters, typical values at 25 C until a file replaces them
     real temperature_c = 25.0;
@@ -47,6 +48,11 @@ module alstherm_afe_model (
     real noise_vbe_v = 0.0;
     real noise_dvbe_v = 0.0;
     real noise_sn_v = 0.0;
+    // charge beyond the ideal transfer that a cycle adds after a dVBE or a VBE transfer, and in the
+    // first counted cycle, from a short transient of the modulator
+    real charge_after_dvbe_coulomb = 0.0;
+    real charge_after_vbe_coulomb = 0.0;
+    real charge_first_coulomb = 0.0;
 
     integer seed = 1;
     bit noise_on = 1'b1;
@@ -55,6 +61,8 @@ module alstherm_afe_model (
     real charge = 0.0;
     bit phase1 = 1'b0;
     bit armed = 1'b0;
+    bit after_reset = 1'b1;
+    bit last_dvbe = 1'b0;
     logic [5:0] sel = 6'b000001;
     real e1_sampled;
     real e5_sampled;
@@ -158,6 +166,9 @@ module alstherm_afe_model (
         else if (name == "noise_vbe_v") begin noise_vbe_v = value; return 25; end
         else if (name == "noise_dvbe_v") begin noise_dvbe_v = value; return 26; end
         else if (name == "noise_sn_v") begin noise_sn_v = value; return 27; end
+        else if (name == "charge_after_dvbe_coulomb") begin charge_after_dvbe_coulomb = value; return 28; end
+        else if (name == "charge_after_vbe_coulomb") begin charge_after_vbe_coulomb = value; return 29; end
+        else if (name == "charge_first_coulomb") begin charge_first_coulomb = value; return 30; end
         return -1;
     endfunction
 
@@ -167,7 +178,8 @@ module alstherm_afe_model (
             "cbe_f", "cint_f", "csn_f", "rb_ohm", "bias_dvbe_v", "bias_offset_v", "beta_bias",
             "mirror_ratio", "unit_error0", "unit_error1", "unit_error2", "unit_error3",
             "unit_error4", "unit_error5", "beta_q1", "beta_q5", "emission", "is_q1_a", "is_q5_a",
-            "noise_vbe_v", "noise_dvbe_v", "noise_sn_v"};
+            "noise_vbe_v", "noise_dvbe_v", "noise_sn_v", "charge_after_dvbe_coulomb",
+            "charge_after_vbe_coulomb", "charge_first_coulomb"};
         return names[index];
     endfunction
 
@@ -258,7 +270,7 @@ module alstherm_afe_model (
     // The emitters' noise is drawn once a cycle, so that a capacitor that stays on its emitter moves no
     // charge. VBE noise moves both emitters, and dVBE noise moves e1 alone.
     task automatic transfer();
-        real vbe_noise, e1, e5, bottom_dv, bottom_be, moved;
+        real vbe_noise, e1, e5, bottom_dv, bottom_be, moved, leftover;
         phase1 = 1'b0;
         vbe_noise = noise(noise_vbe_v);
         e5 = e5_volts(sel) + vbe_noise;
@@ -271,9 +283,17 @@ module alstherm_afe_model (
         bottom_be = dv ? e5 : 0.0;
         moved = -cdv_f * (bottom_dv - e1) - cbe_f * (bottom_be - e5) + summing_capacitance() * noise(noise_sn_v)
                 + ktc_charge(dv ? cdv_f : cbe_f);
-        charge = (charge + moved) / (1.0 + leak());
 
-        if (int_rst === 1'b1 || !armed)
+        // Q' = (Q + moved + leftover) / (1 + leak). leftover is the charge beyond the ideal transfer that
+        // the block run finds in a cycle after a dVBE or a VBE transfer, from the top-plate switches'
+        // injection and the leakage of the summing node's junctions. The first counted cycle has its own,
+        // which holds the reset switch's release.
+        leftover = after_reset ? charge_first_coulomb : last_dvbe ? charge_after_dvbe_coulomb : charge_after_vbe_coulomb;
+        charge = (charge + moved + leftover) / (1.0 + leak());
+        last_dvbe = dv;
+        after_reset = (int_rst === 1'b1 || !armed);
+
+        if (after_reset)
             charge = 0.0;
         vint = vint_rest() + charge / cint_f * ota_gain / (1.0 + ota_gain);
     endtask

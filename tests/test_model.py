@@ -110,3 +110,42 @@ def test_written_parameters_read_back(tmp_path):
     del parameters["noise_sn_v"]
     with pytest.raises(ValueError, match="noise_sn_v"):
         model_params.write_parameters(path, parameters, "a test")
+
+
+def with_charges(tmp_path, after_dvbe=0.0, after_vbe=0.0, first=0.0):
+    path = tmp_path / "charges.txt"
+    text = IDEAL.read_text()
+    for name, value in (("charge_after_dvbe_coulomb", after_dvbe), ("charge_after_vbe_coulomb", after_vbe),
+                        ("charge_first_coulomb", first)):
+        text = text.replace(f"{name} 0\n", f"{name} {value!r}\n")
+    path.write_text(text)
+    return path
+
+
+def mu_shift(image, path, parameters):
+    """mu from count and residue less the ideal mu, in units of one cycle's charge over Cbe (VBE + alpha dVBE)."""
+    vbe, dvbe, mu = ideal_answer(parameters)
+    result = model_conversion.run(image, path, 16)
+    residue = result["vint_end"] - result["vint_start"]
+    shift = reading.mu_from_count(result["count"], 96, residue, vbe, dvbe, alpha=16.0, cint_over_cu=6.0) - mu
+    return result, shift * 96 * parameters["cbe_f"] * (vbe + 16 * dvbe)
+
+
+def test_leftover_charge_of_every_cycle(image, tmp_path):
+    # the same charge after either kind, and in the first cycle, lowers mu by 96 cycles of it
+    parameters = model_params.read_parameters(IDEAL)
+    _, moved = mu_shift(image, with_charges(tmp_path, 3e-17, 3e-17, 3e-17), parameters)
+    assert moved == pytest.approx(-96 * 3e-17, rel=1e-4)
+    _, moved = mu_shift(image, with_charges(tmp_path, 3e-17, 3e-17, 0.0), parameters)
+    assert moved == pytest.approx(-95 * 3e-17, rel=1e-4)
+    _, moved = mu_shift(image, with_charges(tmp_path, first=-1.5e-16), parameters)
+    assert moved == pytest.approx(1.5e-16, rel=1e-4)
+
+
+@pytest.mark.parametrize("after_dvbe, after_vbe", [(5e-17, 0.0), (0.0, 5e-17)])
+def test_leftover_charge_follows_the_transfer_before(image, tmp_path, after_dvbe, after_vbe):
+    # cycles 2 to 96 follow a dVBE transfer 95 - count times, or one fewer when the last is dVBE
+    parameters = model_params.read_parameters(IDEAL)
+    result, moved = mu_shift(image, with_charges(tmp_path, after_dvbe, after_vbe), parameters)
+    after_dvbe_cycles = -moved / 5e-17 if after_dvbe else 95 - (-moved / 5e-17)
+    assert min(abs(after_dvbe_cycles - (96 - result["count"] - last)) for last in (0, 1)) < 0.01
