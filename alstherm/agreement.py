@@ -10,13 +10,28 @@ from . import conversion_post, decks, model_conversion, model_params, reading
 from .waveform import Waveforms
 
 BENCH = decks.ROOT / "benches" / "conversion.sp"
+# The conversion bench integrates at reltol 1e-3, where C_int gains about 25 aC a cycle more than at 1e-5 at
+# tt and 70 C, 0.12 C in the reading. The agreement bench runs the same deck at 1e-4.
+CONVERSION_OPTIONS = "option method=gear reltol=1e-3 klu"
+AGREEMENT_OPTIONS = "option method=gear reltol=1e-4 klu"
+
+
+def tightened(deck):
+    """The composed conversion deck with the agreement bench's tolerance in place of the conversion bench's."""
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == CONVERSION_OPTIONS]
+    if len(found) != 1:
+        raise ValueError(f"the conversion deck holds {len(found)} lines '{CONVERSION_OPTIONS}', not one")
+    lines[found[0]] = AGREEMENT_OPTIONS
+    return "\n".join(lines) + "\n"
 
 
 def transistor_conversion(corner, folder, fit):
-    """The conversion bench's deck on signoff's netlist (the drawn core extracted), read by its post script."""
+    """The conversion bench's deck on signoff's netlist (the drawn core extracted) at reltol 1e-4, read by its post
+    script."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = decks.compose(BENCH, corner.header, corner.netlist,
-                         "alstherm_dem agreement: whole circuit on transistors, one 96-cycle conversion")
+    deck = tightened(decks.compose(BENCH, corner.header, corner.netlist,
+                                   "alstherm_dem agreement: whole circuit on transistors, one 96-cycle conversion"))
     model_params.run_ngspice(folder, "whole_circuit", deck)
 
     waves = Waveforms(folder / "conversion.txt", conversion_post.NEEDED)
