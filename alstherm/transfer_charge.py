@@ -166,8 +166,8 @@ def transfers(waves, capacitance, gain, emitters):
     moved = np.where(decisions, -capacitance["cdv"] * (e5 - e1), capacitance["cbe"] * e5)
     leak = (capacitance["cdv"] + capacitance["cbe"] + capacitance["csn"]) / (capacitance["cint"] * (1 + gain))
     extra = charge[1:] * (1 + leak) - charge[:-1] - moved
-    return {"decisions": decisions, "units": units, "charge": charge, "vint": waves.at("vint", ends),
-            "moved": moved, "extra": extra, "cycles": cycles}
+    return {"decisions": decisions, "units": units, "charge": charge, "moved": moved, "extra": extra,
+            "cycles": cycles}
 
 
 def model_emitters(parameters):
@@ -189,9 +189,9 @@ def model_emitters(parameters):
 def fit_charges(measured):
     """The model's leftover charges from the per-cycle extra charge of transfers().
 
-    The extra charge of a cycle follows the kind of the transfer before it, not its own, so each counted
-    cycle after the first is grouped by the previous decision. The first counted cycle holds the reset
-    switch's release and the reset cycle's transfer, and gives charge_first.
+    In the runs a cycle's extra charge follows the kind of the transfer before it more than its own, so each
+    counted cycle after the first is grouped by the decision before it. The first counted cycle holds the
+    reset switch's release and the reset cycle's transfer, and gives charge_first.
     """
     extra, decisions = np.asarray(measured["extra"], float), np.asarray(measured["decisions"], bool)
     if len(extra) != len(decisions) or len(extra) < 1 + 2 * LEAST_OF_A_KIND:
@@ -211,14 +211,14 @@ def fit_charges(measured):
 
 
 def charges(corner, temp, folder, parameters, cycles=CYCLES):
-    """Run the modulator's transient in folder and return the model's leftover charges, with the fit's scatter."""
+    """Run the modulator's transient in folder and return the model's leftover charges."""
     model_params.run_ngspice(folder, "transfers", deck(corner, temp, folder, cycles))
     capacitance = {role: parameters[f"{role}_f"] for role in ("cdv", "cbe", "cint", "csn")}
-    measured = transfers(Waveforms(Path(folder) / "transfers.txt", NEEDED), capacitance, parameters["ota_gain"],
-                         model_emitters(parameters))
-    if measured["cycles"] != cycles:
-        raise BlockRunError(f"the transient holds {measured['cycles']} counted cycles, not {cycles}")
     try:
+        measured = transfers(Waveforms(Path(folder) / "transfers.txt", NEEDED), capacitance, parameters["ota_gain"],
+                             model_emitters(parameters))
+        if measured["cycles"] != cycles:
+            raise ValueError(f"the transient holds {measured['cycles']} counted cycles, not {cycles}")
         return fit_charges(measured)
     except ValueError as error:
         raise BlockRunError(f"transfers.txt: {error}") from None
