@@ -259,8 +259,9 @@ rebuilt and the core was drawn.
    * - The reading moved by 0.10 °C at tt and 0.13 °C at slow_cold from 1.62 V to 1.98 V, against 0.0065 to
        0.017 °C in the first cut (met, limit 0.2 °C).
      - The charge per cycle moves with the supply, −52 aC/V with fb at 0.475 µm and u at 0.42 µm. With equal
-       widths it hardly moves (36.8 and 33.6 aC at 1.62 and 1.98 V) but sits at +35 aC, whose source was not
-       found (neither more capacitance on vint nor a slower fb edge moves it).
+       widths it hardly moves (36.8 and 33.6 aC at 1.62 and 1.98 V) but sits at +35 aC. Neither more
+       capacitance on vint nor a slower fb edge moved it. Most of it was found later to be ngspice's gmin
+       across the summing node's junctions (Agreement).
      - fb at 0.475 µm kept the conversion error at tt and fast_hot near zero at the cost of this shift. It is
        0.45 µm since the crossed corner ff_rc_high (Crossed corners).
 
@@ -314,12 +315,13 @@ sampled, and the supply shift comes from the supply bench's two 24-cycle convers
      - 0.162 °C
 
 At tt with three seeded mismatch samples (the project's row conversion_mismatch) the conversion error ran from
-−0.160 to −0.029 °C in the same run. The conversion error is negative at every corner, a charge of 20 to 40 aC
-a cycle that the modulator leaves behind and whose source was not found (second failures table). At slow_cold
-vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the integrator with the real bias at ss
-and 0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles). With fb at 0.475 µm the errors
-were −0.074 to −0.179 °C at the three locked corners, but the supply shift at ff_rc_high was 0.244 °C (Crossed
-corners), so fb is 0.45 µm and every row is met with at least 0.06 °C to spare.
+−0.160 to −0.029 °C in the same run. The conversion error is negative at every corner, a charge of 20 to 40 aC a
+cycle that the modulator leaves behind. Most of it is ngspice's gmin across the summing node's junctions, and the
+rest is the top-plate switches' injection and the integration's own error at reltol 1e-3 (Agreement). At slow_cold
+vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the integrator with the real bias at ss and
+0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles). With fb at 0.475 µm the errors were
+−0.074 to −0.179 °C at the three locked corners, but the supply shift at ff_rc_high was 0.244 °C (Crossed corners),
+so fb is 0.45 µm and every row is met with at least 0.06 °C to spare.
 
 The residue is read from vint just before fb opens after the reset cycle, while the reset switch is still
 closed, so the charge that the reset switch injects as it opens is counted in the conversion error, about
@@ -451,7 +453,7 @@ supply_shift among them.
 
 The shift at ff_rc_high stays at 0.14 °C even with equal widths, so most of it does not come from the two
 switches' widths, and the conversion error runs negative at every corner. Both point to a charge that the
-modulator leaves each cycle and that was not found (second failures table, last row).
+modulator leaves each cycle, which the Agreement section takes apart.
 
 Rotation order
 --------------
@@ -560,7 +562,13 @@ of 96 at tt, 25 °C, in a hand run from tt parameters, as in the whole-circuit r
 during the reset, and moves by the charge over C_int in φ2, so the residue is read as on the macro.
 
 The charge of a cycle is that of the two bottom plates, ``−Cdv·(bottom − e1) − Cbe·(bottom − e5)``, and the OTA's
-finite gain A divides the new charge by ``1 + (Cdv + Cbe + Csn)/(C_int·(1 + A))``, a leak toward vcm. The emitters
+finite gain A divides the new charge by ``1 + (Cdv + Cbe + Csn)/(C_int·(1 + A))``, a leak toward vcm. Each
+cycle also adds the charge q that the transistors leave beyond the ideal transfer, so that
+
+``Q[n+1] = (Q[n] + ΔQ[n] + q[n]) / (1 + (Cdv + Cbe + Csn)/(C_int·(1 + A)))``
+
+where q[n] is q_after_dvbe when transfer n − 1 was a ΔVBE transfer, q_after_vbe when it was a VBE transfer, and
+q_first in the first counted cycle, which also holds the reset switch's release (Agreement). The emitters
 come from the unit currents, ``VBE = n·VT·ln(I·β/(β + 1)/IS)``, with each unit current the bias current
 ``(ΔVBE_b + Vos)/Rb·(β_b + 1)/β_b`` times the mirror ratio and the unit's own error. The rotation is whatever
 sel_in holds, so the model does not depend on the controller's order.
@@ -591,6 +599,9 @@ and temperature with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn 
        the decisions near the offset came out at random)
    * - noise
      - .noise of the bias and core, and of the integrator in φ1 and φ2
+   * - q_after_dvbe, q_after_vbe, q_first
+     - a 12-cycle transient of the analog top without its controller, with the clock, run, int_rst and sel_in
+       driven through 1 kΩ as the controller drives them (Agreement)
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise, applied in the model as seeded
 random numbers each cycle. VBE and ΔVBE (taken as e5 − e1, so that the bias's noise on both emitters does not
@@ -646,6 +657,152 @@ units are written once. The side is 6.91 µm (99.7 fF at tt) against the 6.92 µ
 on the summing node stays. With the fault the model read 0.831, 0.469 and 2.08 °C at tt, slow_cold and
 fast_hot (30 seeds, a scratch copy of commit 8f42326 with the patch), more than twice the limit at every
 corner.
+
+Agreement
+---------
+
+The agreement bench (``python3 -m alstherm.agreement``) converts 96 cycles twice at the corner and temperature.
+The transistor run is the conversion bench's deck composed on signoff's header and netlist, so the controller
+runs in d_cosim and the drawn core is extracted. The model run is the controller and the model in Icarus, with
+the noise off and the parameters from block runs at the same corner and temperature. agreement_c is the model's
+reading less the transistors', both from count and residue with the nominal capacitor ratios.
+
+Without a charge term the model read up to 0.42 °C above the transistors (attempt 0 below). We read the
+whole-circuit waveforms cycle by cycle as the model would, taking C_int's charge at the end of each φ2 less the
+ideal transfer of the model's own emitters for that cycle's unit and decision. At tt and 0 °C (the agreement
+bench's waveforms on commit 175f248) the charge left over was 59 aC a cycle after a ΔVBE transfer and −8 aC after a
+VBE transfer, whatever the cycle's own transfer, and −122 aC in the first counted cycle. Fitted against vint it
+moved by −56 aC/V, within the spread of 12 aC.
+
+A short transient of the analog top without its controller (``alstherm/transfer_charge.py``) shows the same
+charges. The bias, core and modulator start from an operating point with the starting guesses, and the bench
+drives the clock, run, int_rst and sel_in through 1 kΩ as the controller does, with the reset cycle first and
+the counted cycles in the controller's order. The comparator makes the decisions. C_int's charge is read as
+C_int·(vint − ci) at the end of each φ2, which is the model's charge Q for any OTA gain, and a cycle's leftover is
+``Q[n+1]·(1 + leak) − Q[n] − ΔQ[n]``. The split by the previous transfer follows the integration's tolerance,
+while the mean hardly moves (tt, 25 °C, hand runs of the block deck of commit a623ddb with the settings named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - After a ΔVBE transfer
+     - After a VBE transfer
+     - Mean of the counted cycles after the first
+     - CPU
+   * - reltol 1e-3, as in the conversion bench
+     - 67 aC
+     - −11 aC
+     - 25 aC
+     - 30 s, 14 cycles
+   * - reltol 1e-4
+     - 37 aC
+     - 20 aC
+     - 28 aC
+     - 83 s, 14 cycles
+   * - reltol 1e-5, trtol 1, chgtol 1e-17, 50 ns step cap
+     - 28 to 33 aC in every cycle
+     -
+     - 30.5 aC
+     - 777 s, 14 cycles
+
+The split is therefore the integration's, and the mean is the circuit's. At tt and 70 °C the tight run gave 34 to
+38 aC in every cycle (mean 36 aC), the block run at reltol 1e-4 45 and 23 aC, and at reltol 1e-3 both the block
+run (mean 57 aC) and the whole circuit (mean 62 aC) carry about 25 aC a cycle that the tight run does not.
+
+Changes to a scratch copy of the block deck (tt, 25 °C, reltol 1e-4, 8 counted cycles) show where the mean comes
+from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Mean leftover a cycle
+   * - none
+     - 30.7 aC
+   * - fb 0.42 µm, as wide as u
+     - 49.7 aC
+   * - fb 0.475 µm
+     - 15.3 aC
+   * - the comparator's input on a copy of ci
+     - 27.5 aC
+   * - a 25 kHz clock
+     - 81.5 aC
+   * - ``option gmin=1e-15``
+     - −19.3 aC
+
+Between the sampling edge and the end of φ2 the summing node and the bottom plates move by a few microvolts, which
+accounts for 2 to 3 aC of the mean. The part that grows with the clock period is a current into the summing node.
+With run low after three cycles, which holds the residue, C_int's charge rose by 3.3 aC/µs with every node still to
+1 µV, by 2.5 aC/µs with the reset switch taken out, and by 0.004 aC/µs with gmin at 1e-15 S. ngspice places gmin
+(1e-12 S by default) across every junction of the MOS models, and four junctions at about 0.82 V sit on the summing
+node and ci (u, both sides of fb, and rst), so 4 × 0.82 V × 1 pS = 3.3 pA in φ2 and half of it on ci alone in φ1,
+about 50 aC a cycle. The kit's own junction current there is 0.30 pA at tt and 70 °C (the same hold with gmin at
+1e-15 S, against 3.66 pA with the default). The rest of the mean, about −20 aC, is the top-plate switches'
+injection, which fb's width moves by about −0.6 aC/nm, and the first cycle's −146 aC also holds the reset switch's
+release. The conversion rows' error of −0.14 to −0.24 °C is therefore mostly gmin. With gmin at 1e-15 S the block
+run's −19 aC a cycle would read about +0.09 °C at tt and 25 °C, at 640 °C per unit of μ. We keep ngspice's default
+in the block run, as in the conversion bench, so that the model follows the transistor runs.
+
+The model takes its three charges from a 12-cycle block run at the corner and temperature at reltol 1e-4, which
+costs about 40 s of CPU. q_after_dvbe and q_after_vbe are the means over the counted cycles after the first,
+grouped by the decision before, and q_first is the first cycle's. A kind that follows fewer than three times
+fails the run. The parameters file carries them as charge_after_dvbe_coulomb, charge_after_vbe_coulomb and
+charge_first_coulomb. In the runs of attempt 2 below, q_after_dvbe grows with temperature and is largest at
+slow_cold, q_after_vbe hardly moves, and q_first differs most between the corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - q_after_dvbe at 0, 25 and 70 °C
+     - q_after_vbe
+     - q_first
+   * - tt
+     - 35, 37, 46 aC
+     - 22, 21, 23 aC
+     - −148, −146, −135 aC
+   * - slow_cold
+     - 43, 43, 56 aC
+     - 22, 21, 22 aC
+     - −79, −80, −67 aC
+   * - fast_hot
+     - 26, 28, 32 aC
+     - 22, 22, 28 aC
+     - −217, −216, −207 aC
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Attempt
+     - tt, 0, 25 and 70 °C
+     - slow_cold
+     - fast_hot
+     - Run
+   * - 0. No charge term, barrel order
+     - 0.132, 0.155, 0.294 °C
+     - 0.273, 0.304, 0.424 °C, missed at 25 and 70 °C
+     - 0.183, 0.056, 0.220 °C
+     - ``signoff sim signoff/alstherm_dem.toml agreement --corner X`` on commit dab5d7c. The shuffled order on
+       commit 175f248 gave 0.133, 0.165 and 0.291 °C at tt.
+   * - 1. The charges from the block run
+     - 0.003, 0.037, 0.145 °C
+     - 0.138, 0.175, 0.271 °C
+     - 0.066, −0.069, 0.072 °C
+     - the same command on commit a623ddb
+   * - 2. The whole circuit at reltol 1e-4 in the agreement bench
+     - 0.006, 0.002, 0.003 °C
+     - −0.005, 0.000, 0.000 °C
+     - 0.006, 0.004, 0.003 °C
+     - the same command on commit 961796d (slow_cold) and 04bdeb9 (tt and fast_hot), which differ in
+       docstrings and error messages only
+
+In attempt 1 every point was met, but most of what was left at 70 °C and at slow_cold was the transistor run's own
+integration error. With the whole circuit at reltol 1e-4 the two readings agree within 0.007 °C everywhere. At tt
+and 70 °C the whole circuit read 69.700 °C at reltol 1e-3 and 69.842 °C at 1e-4, against 69.845 °C for the model (a
+hand run of the composed deck, 303 s of CPU, against 192 s at reltol 1e-3 in ``make cpu``). The conversion bench
+keeps reltol 1e-3 for its own rows, and the agreement bench runs the same deck at 1e-4.
 
 Top-plate switches
 ------------------

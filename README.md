@@ -92,7 +92,7 @@ other block is a schematic.
 | Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
 | Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0916 °C (tt), 0.1009 °C (slow_cold, missed), 0.0904 °C (fast_hot) | `signoff sim` of the resolution bench on commit 09015f8, 60 seeds |
-| Agreement | | no bench yet | |
+| Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.005 to 0.006 °C | tt, slow_cold and fast_hot at 0, 25 and 70 °C, no mismatch, `signoff sim signoff/alstherm_dem.toml agreement` on commits 961796d and 04bdeb9, not yet in a CI run |
 | Logic bench failures and unknown outputs | 0 | 0 of 111302 checks | `signoff sim signoff/alstherm_dem.toml logic` on commit 27a0af6, not yet in a CI run |
 | Controller's worst setup and hold slack, routed | at least 0 ns | 5.942 ns and 0.102 ns | slow and fast Liberty, 5 % derates, `signoff sim signoff/alstherm_dem.toml flow` on commit 27a0af6, not yet in a CI run |
 | Controller's routing DRC and antenna violations | 0 | 0 | the same run |
@@ -139,7 +139,7 @@ list.
 | `model/` | the real-number model of alstherm_afe and its conversion testbench |
 | `flow/` | the OpenROAD flow script of the controller, with its design configuration and SDC |
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
-| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution bench |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution and agreement benches |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
 | `doc/` | datasheet, design review table, design notes, and the picture of the drawn core with its script |
 | `signoff/` | the two configurations, the copied limits and the pending list |
