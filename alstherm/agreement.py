@@ -47,11 +47,12 @@ def transistor_conversion(corner, folder, fit):
 def model_conversion_reading(folder, fit):
     """Block runs at the corner and temperature, then the same conversion of controller and model, noise off."""
     folder.mkdir(parents=True, exist_ok=True)
-    parameters_file, _, _ = model_params.make_parameters_file(folder)
+    parameters_file, parameters, _ = model_params.make_parameters_file(folder)
     result = model_conversion.run(model_conversion.compile_bench(folder), parameters_file, 16)
     residue = result["vint_end"] - result["vint_start"]
     mu = reading.mu_from_count(result["count"], result["cycles"], residue, result["vbe"], result["dvbe"])
-    return {**result, "residue_v": residue, "reading_c": float(fit.reading(reading.x_from_mu(mu)))}
+    charges = {name: parameters[f"charge_{name}_coulomb"] for name in ("after_dvbe", "after_vbe", "first")}
+    return {**result, "residue_v": residue, "reading_c": float(fit.reading(reading.x_from_mu(mu))), "charges": charges}
 
 
 def main():
@@ -70,6 +71,8 @@ def main():
         print(f"{label}_count = {result['count']}")
         print(f"{label}_residue_v = {result['residue_v']:.6f}")
         print(f"{label}_reading_c = {result['reading_c']:.4f}")
+    for name, charge in model["charges"].items():
+        print(f"model_charge_{name}_ac = {charge * 1e18:.2f}")
     print(f"agreement_c = {model['reading_c'] - transistors['reading_c']:.4f}")
     return 0
 

@@ -1,5 +1,6 @@
 """Charge that each kind of transfer leaves on C_int beyond the model's ideal transfer, from a short transient."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ TOP = ROOT / "spice" / "alstherm_afe.sp"
 PERIOD = 20e-6
 FIRST_EDGE = 2e-6
 CYCLES = 12
-# each kind must be seen this often in the cycles that are fitted
+# a kind of transfer followed by fewer cycles than this takes the mean of them all
 LEAST_OF_A_KIND = 3
 # nodes are read this long before the edge that ends a phase, as in the conversion bench's post script
 SETTLED_LEAD = 20e-9
@@ -190,8 +191,10 @@ def fit_charges(measured):
     """The model's leftover charges from the per-cycle extra charge of transfers().
 
     In the runs a cycle's extra charge follows the kind of the transfer before it more than its own, so each
-    counted cycle after the first is grouped by the decision before it. The first counted cycle holds the
-    reset switch's release and the reset cycle's transfer, and gives charge_first.
+    counted cycle after the first is grouped by the decision before it. A kind that too few cycles follow
+    takes the mean of all of them, since the split is mostly the integration's (a modulator that makes one
+    kind only, as with the planted capacitor fault, still gives the model its charge). The first counted
+    cycle holds the reset switch's release and the reset cycle's transfer, and gives charge_first.
     """
     extra, decisions = np.asarray(measured["extra"], float), np.asarray(measured["decisions"], bool)
     if len(extra) != len(decisions) or len(extra) < 1 + 2 * LEAST_OF_A_KIND:
@@ -203,8 +206,9 @@ def fit_charges(measured):
     for name, kind in (("charge_after_dvbe_coulomb", True), ("charge_after_vbe_coulomb", False)):
         chosen = later[previous == kind]
         if len(chosen) < LEAST_OF_A_KIND:
-            raise ValueError(f"{len(chosen)} cycles follow a {'dVBE' if kind else 'VBE'} transfer, and the fit needs "
-                             f"{LEAST_OF_A_KIND}")
+            print(f"note: {len(chosen)} of {len(later)} cycles follow a {'dVBE' if kind else 'VBE'} transfer, so "
+                  f"{name} is the mean of them all", file=sys.stderr)
+            chosen = later
         charges[name] = float(np.mean(chosen))
     charges["charge_first_coulomb"] = float(extra[0])
     return charges

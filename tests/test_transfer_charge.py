@@ -88,11 +88,16 @@ def test_a_slower_clock_reads_the_same(tmp_path):
     assert measured["extra"] == pytest.approx(extras, abs=1e-21)
 
 
-def test_fit_needs_each_kind(tmp_path):
+def test_a_rare_kind_takes_the_mean_of_all(tmp_path, capsys):
     decisions = [1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0]
-    charge, _ = known_charges(decisions)
-    with pytest.raises(ValueError, match="follow a dVBE"):
-        transfer_charge.fit_charges(measure(write_table(tmp_path / "transfers.txt", decisions, charge)))
+    charge, extras = known_charges(decisions)
+    fitted = transfer_charge.fit_charges(measure(write_table(tmp_path / "transfers.txt", decisions, charge)))
+    assert fitted["charge_after_dvbe_coulomb"] == pytest.approx(np.mean(extras[1:]), abs=1e-21)
+    assert fitted["charge_after_vbe_coulomb"] == pytest.approx(AFTER_VBE, abs=1e-21)
+    assert "2 of 11 cycles follow a dVBE transfer" in capsys.readouterr().err
+
+
+def test_fit_fails_on_too_few_cycles_or_garbage():
     with pytest.raises(ValueError, match="too few"):
         transfer_charge.fit_charges({"extra": [1e-17] * 4, "decisions": [True, False] * 2})
     with pytest.raises(ValueError, match="not a number"):
