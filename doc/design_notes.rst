@@ -746,10 +746,10 @@ in the block run, as in the conversion bench, so that the model follows the tran
 
 The model takes its three charges from a 12-cycle block run at the corner and temperature at reltol 1e-4, which
 costs about 40 s of CPU. q_after_dvbe and q_after_vbe are the means over the counted cycles after the first,
-grouped by the decision before, and q_first is the first cycle's. A kind that follows fewer than three times
-fails the run. The parameters file carries them as charge_after_dvbe_coulomb, charge_after_vbe_coulomb and
-charge_first_coulomb. In the runs of attempt 2 below, q_after_dvbe grows with temperature and is largest at
-slow_cold, q_after_vbe hardly moves, and q_first differs most between the corners:
+grouped by the decision before, and q_first is the first cycle's. The parameters file carries them as
+charge_after_dvbe_coulomb, charge_after_vbe_coulomb and charge_first_coulomb. In the runs of attempt 2 below,
+q_after_dvbe grows with temperature and is largest at slow_cold, q_after_vbe hardly moves, and q_first differs most
+between the corners:
 
 .. list-table::
    :header-rows: 1
@@ -770,6 +770,14 @@ slow_cold, q_after_vbe hardly moves, and q_first differs most between the corner
      - 26, 28, 32 aC
      - 22, 22, 28 aC
      - −217, −216, −207 aC
+
+A kind that fewer than three cycles follow takes the mean of them all, with a note, because the split is mostly the
+integration's. That happens under the planted fault fault_capacitor_prefix, whose modulator makes ΔVBE transfers
+only, and the faulted model then read 0.776, 0.462 and 1.919 °C at tt, slow_cold and fast_hot (``signoff sim
+signoff/alstherm_dem.toml resolution --corner X`` on a scratch copy of commit 053277e with the patch), more than
+twice the limit at every corner as before. On the same commit without the fault the resolution bench read 0.0864 °C
+at tt, against 0.0916 °C without the charges (commit 09015f8). The resolution bench now lists phase_gen among its
+cells, for the transient.
 
 .. list-table::
    :header-rows: 1

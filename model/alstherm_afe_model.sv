@@ -50,9 +50,9 @@ module alstherm_afe_model (
     real noise_sn_v = 0.0;
     // charge beyond the ideal transfer that a cycle adds after a dVBE or a VBE transfer, and in the
     // first counted cycle, from a short transient of the modulator
-    real charge_after_dvbe_coulomb = 0.0;
-    real charge_after_vbe_coulomb = 0.0;
-    real charge_first_coulomb = 0.0;
+    real charge_after_dvbe_coulomb = 37.1e-18;
+    real charge_after_vbe_coulomb = 20.5e-18;
+    real charge_first_coulomb = -146.0e-18;
 
     integer seed = 1;
     bit noise_on = 1'b1;
