@@ -75,8 +75,9 @@ each one, the fix that the design carries, and the test or run that now covers i
      - moderate
      - The planted fault writes Cu as 100a, and is kept only once the faulted model shows more than twice the
        limit at every corner.
-     - fault_capacitor_prefix on the resolution row. The faulted model read 0.831, 0.469 and 2.08 °C at tt,
-       slow_cold and fast_hot (design notes, Real-number model).
+     - fault_capacitor_prefix on the resolution row, run by signoff in CI. On a scratch copy of commit 053277e
+       with the patch, with the vcm filter and the model's leftover charge, the faulted model read 0.776, 0.462
+       and 1.919 °C at tt, slow_cold and fast_hot (design notes, Real-number model and Agreement).
    * - R9
      - The error budget left out PNP and MIM mismatch, so the plain sum became 1.19 °C.
      - moderate
