@@ -108,10 +108,8 @@ vsup vdd 0 {{vdd}}
 {chr(10).join(drive_lines(corner.vdd, cycles))}
 
 .save v(vdd) v(vbp) v(vcm) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5) v(clk) v(dv) v(vint) v(ci) v(g_u) {' '.join(f'v(sel{k})' for k in range(model_params.PHASES))}
-* The modulator has no starting guesses, so the operating point may step. gminsteps=10 skips ngspice's
-* dynamic gmin stepping, whose steps overflow res_xhigh_po's model at tt and 25 C with the vcm filter in
-* place and print an error that voids the run, and goes to spice3 gmin and then source stepping.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gminsteps=10
+* gmin stepping stays on, as in the integrator run, because the modulator has no starting guesses
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
 
 .control
 set num_threads=1
