@@ -1015,6 +1015,17 @@ and 70 °C the whole circuit read 69.700 °C at reltol 1e-3 and 69.842 °C at 1e
 hand run of the composed deck, 303 s of CPU, against 192 s at reltol 1e-3 in ``make cpu``). The conversion bench
 keeps reltol 1e-3 for its own rows, and the agreement bench runs the same deck at 1e-4.
 
+The clean-clone sign-off run of commit 018112f, the first with both the vcm filter and the transfer-charge block
+run, gave agreement_c from −0.043 to 0.0002 °C at eight of the nine points and resolution_c of 0.0867 °C at
+slow_cold and 0.0495 °C at fast_hot. At tt and 25 °C the block run voided itself in both benches: the modulator
+has no starting guesses, and on the way to its operating point ngspice's dynamic gmin stepping took res_xhigh_po
+(xbias.xrb2) out of range and printed an error before true gmin stepping converged. With ``gminsteps=10`` in
+that deck (spice3 gmin stepping, then source stepping) the run of commit 2f0d72d had values at every point, but
+the operating point moved and agreement_c read −0.33 to −0.43 °C at six points, so the change was reverted. Both
+rows and the capacitor fault, which signoff counts as uncaught while the clean row has no value, stay on the
+pending list. Starting guesses for the modulator's nodes, taken like the bias's from a power-up transient, are
+the next step.
+
 Top-plate switches
 ------------------
 

@@ -68,34 +68,37 @@ busy is dropped, even if it is still high when the conversion ends.
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit e6da0e2 (8 cores,
-2026-12-20, 16 minutes with other simulations sharing the machine), whose figures are equal, value for value, to
-those of the earlier clean-clone run of commit b714c4d (12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
-a row of the model, the logic or the flow that is not built yet (see `signoff/pending`). unit_array and pnp_quad
-are drawn and every bench below simulates their extracted netlist, with the capacitance of their wiring. Every
-other block is a schematic.
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit 018112f (8 cores,
+2026-12-20, 29 minutes): SIGNOFF PASS for the drawn core and for the crossed corners, and for the front end every
+row met except where the modulator's transfer-charge block run voided itself at tt and 25 °C (see `signoff/pending`
+and the design notes, Agreement). unit_array and pnp_quad are drawn and every transistor bench simulates their
+extracted netlist, with the capacitance of their wiring. Every other block is a schematic. Resolution and
+agreement come from the real-number model with its parameters from block runs at the same corner.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
-| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.376 to 0.285 °C | tt, slow_cold and fast_hot, 20 mismatch samples each |
+| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.376 to 0.285 °C | tt, slow_cold and fast_hot, 20 mismatch samples each, extracted core |
 | Error before the trim (reported) | none | −0.821 to 0.897 °C | the same runs |
-| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0001 to 5.0002 | tt, 25 °C, 30 samples |
+| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0001 to 5.0002 | tt, 25 °C, 30 samples, extracted core |
 | Static current ratio, one phase (reported) | none | 4.951 to 5.054 (mean ± 3σ) | tt, 25 °C, 30 samples |
-| Bias current error 500 µs after the ramp to 1.62 V | at most 1 % | 0 to 0.0007 % | every corner, 0 and 70 °C |
-| Bias loop phase margin | at least 60° | 68.1° to 77.2° | every corner, 0 and 70 °C |
-| Integrator phase margin | at least 60° | 94.3° to 105.3° | every corner, 0 and 70 °C |
-| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.011 to 0.162 °C | every corner, 25 °C, 24-cycle conversions |
+| Bias current error 500 µs after the ramp to 1.62 V | at most 1 % | 0 % | every corner, 0 and 70 °C |
+| Bias loop phase margin | at least 60° | 76.3° to 81.9° | every corner, 0 and 70 °C |
+| Integrator phase margin | at least 60° | 95.8° to 105.1° | every corner, 0 and 70 °C |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.023 to 0.089 °C | every corner, 25 °C, 24-cycle conversions |
 | Supply current | at most 8 µA | 5.36 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
 | Supply current at the other corners (project row) | at most 8 µA | 4.21 µA (slow_cold), 7.64 µA (fast_hot, 1.98 V, 70 °C) | 96-cycle conversions |
-| 96-cycle conversion against its own node voltages | ±0.3 °C | −0.144 °C at tt, −0.238 to −0.144 °C over every corner | no mismatch |
-| The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
-| Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
+| 96-cycle conversion against its own node voltages | ±0.3 °C | −0.154 °C at tt, −0.237 to −0.154 °C over every corner | no mismatch |
+| The same with mismatch (project row) | ±0.3 °C | −0.175 to 0.032 °C | tt, 3 samples |
+| Resolution of a 4092-cycle reading from the count, model, noise estimated from .noise | at most 0.1 °C rms | 0.0867 °C (slow_cold), 0.0495 °C (fast_hot); no value at tt | 60 seeds |
+| Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.043 to 0.0002 °C; no value at tt, 25 °C | every corner at 0, 25 and 70 °C |
+| Logic bench failures and unknown outputs | 0 | 0 | controller and model in Icarus, both orders and dem_mode |
+| Controller's worst setup and hold slack, routed | at least 0 ns | 5.941 ns and 0.102 ns | slow and fast Liberty, 5 % derates |
+| Controller's routing DRC and antenna violations | 0 | 0 | the same flow run |
+| Crossed corners (project rows, `signoff/alstherm_crossed.toml`) | the same limits | every row met | ss with low res and cap at 1.62 V, ff with high res and cap at 1.98 V |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
-| Resolution of a 4092-cycle reading, model, noise estimated from .noise | at most 0.1 °C rms | 0.0750 °C (tt), 0.0758 °C (slow_cold), 0.0652 °C (fast_hot) | `signoff sim` of the resolution bench on commit b5a76f4, 60 seeds, with the vcm filter (design notes) |
-| Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.005 to 0.006 °C | tt, slow_cold and fast_hot at 0, 25 and 70 °C, no mismatch, `signoff sim signoff/alstherm_dem.toml agreement` on commits 961796d and 04bdeb9, not yet in a CI run |
-| Logic bench failures and unknown outputs | 0 | 0 of 111302 checks | `signoff sim signoff/alstherm_dem.toml logic` on commit 27a0af6, not yet in a CI run |
-| Controller's worst setup and hold slack, routed | at least 0 ns | 5.942 ns and 0.102 ns | slow and fast Liberty, 5 % derates, `signoff sim signoff/alstherm_dem.toml flow` on commit 27a0af6, not yet in a CI run |
-| Controller's routing DRC and antenna violations | 0 | 0 | the same run |
+
+Both planted faults of the front end were run. fault_pointer_skip was caught by the logic bench.
+fault_capacitor_prefix is listed as uncaught by signoff because the resolution row has no value at tt without it.
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
@@ -116,8 +119,8 @@ whole sign-off of both configurations:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
-layout of the core, and calls `make test`. It took 12 minutes on an otherwise idle machine of 8 cores (commit b714c4d)
-and 16 minutes with other simulations running beside it (commit e6da0e2).
+layout of the core, and calls `make test`. It took 29 minutes on 8 cores (commit 018112f), most of it in the nine
+whole-circuit runs of the agreement bench.
 
 ## Sign-off
 
