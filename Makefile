@@ -4,14 +4,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alstherm_dem.toml
 CORE_CONFIG := signoff/alstherm_core.toml
+CROSSED_CONFIG := signoff/alstherm_crossed.toml
 RTL := rtl/alstherm_ctrl.sv rtl/alstherm_ctrl_cosim.sv
 COSIM := build/rtl/alstherm_ctrl_cosim.vvp
 GMID := alstherm/data/gmid_nfet_01v8.csv alstherm/data/gmid_pfet_01v8.csv
 FIT := alstherm/data/fit_typical.json
 LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RUN ?= build/signoff
 
-.PHONY: all rtl layout plot test pytest signoff conversion fit guesses gmid rotation-study cpu clean
+.PHONY: all rtl layout plot datasheet test pytest signoff conversion fit guesses gmid rotation-study logic flow cpu clean
 
 all: rtl layout $(GMID)
 
@@ -33,6 +35,10 @@ $(LAYOUT) &: layout/core.tcl
 plot: layout
 	klayout -zz -r doc/plot_core.py
 
+# datasheet table, worked example and plots from a finished sign-off run of both configurations
+datasheet:
+	$(PYTHON) -m alstherm.datasheet $(RUN)
+
 $(GMID):
 	$(PYTHON) -m alstherm.gmid
 
@@ -43,6 +49,7 @@ gmid:
 test: rtl layout $(GMID)
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CROSSED_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl
@@ -50,6 +57,7 @@ pytest: rtl
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CROSSED_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # main job: a 96-cycle conversion of the whole circuit at typical, 25 C, with a progress line every 24 cycles
@@ -67,8 +75,28 @@ fit: layout
 guesses:
 	$(PYTHON) -m alstherm.guesses -j 3
 
-rotation-study: rtl
+# behavioural loop, then the model with the ratio bench's unit currents and parameters from block runs
+# at tt from 0 to 80 C, in build/rotation
+ROTATION := build/rotation
+ROTATION_SAMPLES := 30
+ROTATION_TEMPS := 0,10,20,30,40,50,60,70,80
+JOBS ?= 4
+
+rotation-study: rtl layout
 	$(PYTHON) -m pytest -q -s tests/test_rotation_order.py
+	$(SIGNOFF) sim $(CONFIG) ratio --corner tt --samples $(ROTATION_SAMPLES) -j $(JOBS) --out $(ROTATION)/ratio
+	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --samples 0 --at temp=$(ROTATION_TEMPS) -j $(JOBS) \
+		--out $(ROTATION)/params
+	$(PYTHON) -m alstherm.rotation_study $(ROTATION)/ratio/spec/ratio $(ROTATION)/params/spec/model_params \
+		--samples $(ROTATION_SAMPLES) -j $(JOBS) --out $(ROTATION)/check
+
+# self-checking bench of the controller around the model, in both rotation orders, in build/logic
+logic:
+	$(PYTHON) -m alstherm.logic_bench
+
+# the stock OpenROAD flow on the controller, routed, at the slow and fast corners, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # CPU time of the whole-circuit 96-cycle conversion at typical (ngspice and the post script together)
 cpu: rtl layout

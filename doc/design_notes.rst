@@ -259,8 +259,9 @@ rebuilt and the core was drawn.
    * - The reading moved by 0.10 °C at tt and 0.13 °C at slow_cold from 1.62 V to 1.98 V, against 0.0065 to
        0.017 °C in the first cut (met, limit 0.2 °C).
      - The charge per cycle moves with the supply, −52 aC/V with fb at 0.475 µm and u at 0.42 µm. With equal
-       widths it hardly moves (36.8 and 33.6 aC at 1.62 and 1.98 V) but sits at +35 aC, whose source was not
-       found (neither more capacitance on vint nor a slower fb edge moves it).
+       widths it hardly moves (36.8 and 33.6 aC at 1.62 and 1.98 V) but sits at +35 aC. Neither more
+       capacitance on vint nor a slower fb edge moved it. Most of it was found later to be ngspice's gmin
+       across the summing node's junctions (Agreement).
      - fb at 0.475 µm kept the conversion error at tt and fast_hot near zero at the cost of this shift. It is
        0.45 µm since the crossed corner ff_rc_high (Crossed corners).
 
@@ -314,12 +315,13 @@ sampled, and the supply shift comes from the supply bench's two 24-cycle convers
      - 0.162 °C
 
 At tt with three seeded mismatch samples (the project's row conversion_mismatch) the conversion error ran from
-−0.160 to −0.029 °C in the same run. The conversion error is negative at every corner, a charge of 20 to 40 aC
-a cycle that the modulator leaves behind and whose source was not found (second failures table). At slow_cold
-vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the integrator with the real bias at ss
-and 0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles). With fb at 0.475 µm the errors
-were −0.074 to −0.179 °C at the three locked corners, but the supply shift at ff_rc_high was 0.244 °C (Crossed
-corners), so fb is 0.45 µm and every row is met with at least 0.06 °C to spare.
+−0.160 to −0.029 °C in the same run. The conversion error is negative at every corner, a charge of 20 to 40 aC a
+cycle that the modulator leaves behind. Most of it is ngspice's gmin across the summing node's junctions, and the
+rest is the top-plate switches' injection and the integration's own error at reltol 1e-3 (Agreement). At slow_cold
+vint still moves by 20 to 40 µV in the last 2 µs of φ2, a slow tail of the integrator with the real bias at ss and
+0 °C. Doubling u and fb did not move it (40 against 37 aC over 24 cycles). With fb at 0.475 µm the errors were
+−0.074 to −0.179 °C at the three locked corners, but the supply shift at ff_rc_high was 0.244 °C (Crossed corners),
+so fb is 0.45 µm and every row is met with at least 0.06 °C to spare.
 
 The residue is read from vint just before fb opens after the reset cycle, while the reset switch is still
 closed, so the charge that the reset switch injects as it opens is counted in the conversion error, about
@@ -425,9 +427,13 @@ everywhere but in two cases, and the modulator's conversion held everywhere.
      - ff, high res and cap, 25 °C
      - 0.244 °C against 0.2 °C with fb at 0.475 µm. Mended by fb at 0.45 µm (attempts below).
 
-The three cases are kept as rows on two corners of the project's own, ss_rc_low and ff_rc_high, in
-``signoff/alstherm_dem.toml``: startup_crossed, integrator_pm_crossed, and every locked row that names no corners,
-supply_shift among them.
+The three cases are kept as rows on two corners of the project's own, ss_rc_low and ff_rc_high, in a
+configuration of their own, ``signoff/alstherm_crossed.toml``, which shares the cells and transistor benches of
+``signoff/alstherm_blocks.toml`` with the front end's configuration. Its rows hold the transistor figures to the
+specification's limits there: start-up at 1.62 V at both temperature ends and at 1.98 V and 70 °C, both phase
+margins, the supply shift, the conversion error and the supply current. The model's rows (resolution and
+agreement) run at the specification's three corners only, because the agreement row alone would otherwise add six
+whole-circuit runs to CI.
 
 .. list-table::
    :header-rows: 1
@@ -451,15 +457,103 @@ supply_shift among them.
 
 The shift at ff_rc_high stays at 0.14 °C even with equal widths, so most of it does not come from the two
 switches' widths, and the conversion error runs negative at every corner. Both point to a charge that the
-modulator leaves each cycle and that was not found (second failures table, last row).
+modulator leaves each cycle, which the Agreement section takes apart.
 
 Rotation order
 --------------
 
-``tests/test_rotation_order.py`` drives the controller's own pointer sequence, from Icarus, through a behavioural
-first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ from 0.45 to 0.60 in steps of
-2e-4 and then finely around each order's worst point. It gates nothing. The worst reading errors with 640 °C per
-unit of μ were:
+The unit on e1 changes every clock, and the order in which the six units take their turn decides how their
+mismatch reaches the reading. An order that keeps step with the bitstream sends the ΔVBE transfers to the same
+units group after group, so the unit errors add up over the conversion instead of averaging out. The controller
+offers three orders: the shuffled order (the default), barrel order (BARREL_ORDER = 1) and dem_mode, which steps
+only after a ΔVBE transfer. ``make rotation-study`` compares them twice, in the model with the core's own unit
+currents and in a behavioural loop. Neither study gates anything, and the target is not part of CI.
+
+Model study
+~~~~~~~~~~~
+
+``alstherm/rotation_study.py`` takes the unit currents from the 30 mismatch samples of the ratio bench at tt
+(``signoff sim signoff/alstherm_dem.toml ratio --corner tt --samples 30``). Each run prints the ratio
+r = I(out5)/I(out1) of every phase, and with unit k on out1 that unit carries 1/(1 + r) of the total. The six
+shares add up to 1 within 1.4e-5 in every sample, and the unit errors have σ = 0.26 % (at most 0.62 %). The other
+parameters of the model come from block runs at tt at 0 to 80 °C in steps of 10 °C, through the bench
+``model_params``, which runs the resolution bench's block runs and writes the parameters file alone. No row reads
+it, and it runs only when named. Between those temperatures the parameters are interpolated linearly, the
+saturation currents in the log, and each sample's unit errors replace the block runs' own.
+
+For every order and sample, a 4092-cycle conversion with the noise off is read from its count and residue through
+the committed fit and compared with the reading of the same parameters with six equal units. A conversion of the
+model with the controller in Icarus takes about 0.25 s, which is too slow for the fine sweeps that the narrow
+peaks need, so the sweeps run on a vectorised Python mirror of the model's charge balance with the controller's
+three sequences. The steps are 0.002 °C from 0 to 80 °C, and 0.0001 °C over ±0.004 °C around the four largest
+peaks of each order. Before its figures are printed, the study runs the model in Icarus at 15 points (each order
+at 5, 37.5 and 70.7 °C and at its own worst points) and fails unless the mirror gives the same count and a residue
+within 1 µV. On the run below the counts were equal and the residues agreed within 1e-13 V.
+
+The figures of ``make rotation-study JOBS=2`` on commit d0a0651, which took 10.3 minutes with two processes
+(3.2 minutes of it the behavioural study and about 4 minutes the model study's sweeps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Worst error, 0 to 70 °C
+     - At, sample
+     - rms over samples there
+     - Worst error, 0 to 80 °C
+     - At, sample
+     - rms over samples there
+   * - shuffled (the default)
+     - +0.050 °C
+     - 18.703 °C, 30
+     - 0.013 °C
+     - +0.050 °C
+     - 18.703 °C, 30
+     - 0.013 °C
+   * - barrel
+     - +0.094 °C
+     - 41.724 °C, 8
+     - 0.030 °C
+     - −0.274 °C
+     - 71.023 °C, 30
+     - 0.057 °C
+   * - dem_mode
+     - +0.020 °C
+     - 18.718 °C, 22
+     - 0.014 °C
+     - +0.020 °C
+     - 18.718 °C, 22
+     - 0.014 °C
+
+μ = ½ reads 18.6 °C through the committed fit. There the OTA's finite gain (about 83 dB) gives the first-order
+loop a dead zone, and even six equal units read up to 0.030 °C low against their node voltages (the study's
+equal-units row), over 18.62 to 18.72 °C in a hand run of the mirror. Mismatch moves the edges of that zone a
+little in every order, and the shuffled order breaks it up, so the difference from equal units peaks there for
+the shuffled order and dem_mode. The study also prints each sample's error against its own
+node voltages (μ of the emitters averaged over the six phases, as the error bench takes it), where the dead zone
+counts against every order alike. From 0 to 70 °C the worst of those are −0.045 °C for the shuffled order
+(27.362 °C), −0.099 °C for barrel order (53.522 °C) and −0.031 °C for dem_mode (18.717 °C, the dead zone itself).
+A sweep of the shuffled order from the same inputs that leaves out 18.4 to 19.0 °C gave a worst of 0.041 °C
+against equal units, at 27.362 °C (hand run of the study's mirror).
+
+Barrel order locks at μ = 7/12, which reads 70.7 °C through the committed fit, at the top of the range. In a hand
+run of the mirror from 69 to 72 °C the worst error over the samples was 0.062 °C just below 70 °C, 0.24 °C at
+70.4 °C and 0.27 °C at 71.0 °C, and it fell below 0.06 °C only above 71.5 °C. The lock sits at a fixed μ, and
+before the trim a part can read up to 0.9 °C off (the untrimmed error in the sign-off run), so some parts would
+meet it inside the range.
+
+The shuffled order stays the default. Among the orders that rotate every clock it has about half of barrel
+order's worst error from 0 to 70 °C and a fifth of it up to 80 °C, with no peak at the top of the range. dem_mode
+is lower still, but it steps only after ΔVBE transfers, so it stays a mode.
+
+Behavioural study
+~~~~~~~~~~~~~~~~~
+
+``tests/test_rotation_order.py`` drives the controller's own pointer sequences, from Icarus, through a
+behavioural first-order loop with six unit sources of σ = 0.5 % (seed 1), N = 4092, sweeping μ from 0.45 to 0.60
+in steps of 2e-4 and then finely around each order's worst point. The worst reading errors with 640 °C per unit
+of μ were these (commit cb01a2d, and the same again in the run above). The last column keeps the μ that the
+committed fit reads as 0 to 70 °C.
 
 .. list-table::
    :header-rows: 1
@@ -471,22 +565,466 @@ unit of μ were:
    * - modulo 6
      - 0.165 °C
      - 0.50027
-     - 0.163 °C
-   * - barrel (the default)
+     - 0.165 °C
+   * - barrel
      - 0.159 °C
      - 0.58313
-     - 0.089 °C
+     - 0.101 °C
    * - dem_mode
      - 0.0017 °C
-     -
+     - 0.57148
      - 0.0017 °C
+   * - shuffled (the default)
+     - 0.030 °C
+     - 0.59959
+     - 0.027 °C
 
 The barrel order does not remove the lock, it moves it. Near μ = 7/12 the number of ΔVBE transfers in a 36-cycle
-barrel period is 15, not a multiple of six, and that point sits only about 7 °C above the range. One-off runs
-with seeds 2 to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode. The unit sources
-here match far better than σ = 0.5 % (the ratio bench's static ratio has σ = 0.017 over 30 samples at tt, about
-0.34 % per unit), but dem_mode is the order that removes the lock, and it should become the default once the
-model can show the effect on the error row.
+barrel period is 15, not a multiple of six, and μ = 7/12 reads 70.7 °C through the committed fit, at the top of
+the range. Its worst μ of 0.58313 reads 70.57 °C and falls just outside the last column. One-off runs with seeds
+2 to 5 gave 0.09 °C to 0.51 °C for barrel order and at most 0.003 °C for dem_mode.
+
+The shuffled order (design review C9) still steps every clock and visits every unit once in each group of six
+cycles, but an LFSR picks where each group starts and which way it runs, so no pattern of the bitstream meets the
+same units group after group. What is left is a random walk over the 682 groups, which is why its error is about
+five times below barrel order here and has no sharp peak. dem_mode stays lowest, because it shapes the unit errors
+rather than scrambling them. The loop has no leak, so it shows no dead zone at μ = ½, and its σ = 0.5 % is about
+twice the core's 0.26 %.
+
+Controller
+----------
+
+The logic bench (``make logic``, ``alstherm/logic_bench.py``) runs alstherm_ctrl with the real-number model of the
+macro in Icarus, once in the shuffled order and once in barrel order through BARREL_ORDER. rst_n is low from time
+zero and held across two clock edges, because Icarus leaves the outputs unknown when reset is released before the
+first edge. From then on every unknown output of the controller, and of dv, counts as a failure. In the middle of
+every cycle the bench checks run, int_rst, done, the count against the cycles with dv low so far, and the pointer
+against the order's reference. The rules that every rotating order keeps (each unit once in a group of six, never
+the same unit twice in a row) are checked apart from the reference. The cases are:
+
+- n_rot of 0, 1, 16, 682, 683 and 1023, and in dem_mode 0, 1, 16 and 682,
+- a start raised for one cycle while busy, one raised while busy and left high, and one held high through a whole
+  conversion, none of which may start another conversion,
+- conversions back to back after done,
+- rst_n asserted in idle, in the reset cycle, while converting in either mode, and in done with and without
+  bad_length.
+
+On commit 27a0af6 it made 111302 checks with no failure. On a copy with the planted fault fault_pointer_skip it
+reported 5301 failures, all in the shuffled order, because the patch leaves barrel order alone.
+
+The stock OpenROAD flow (``make flow``, ``flow/run_flow.py``) places and routes the controller on sky130hd with
+the slow (ss, 100 °C, 1.60 V) and the fast (ff, −40 °C, 1.95 V) Liberty, which bracket the product's 1.62 to
+1.98 V and 0 to 70 °C, and with 5 % derates on cells and nets, early and late. The clock is the product's 50 kHz.
+The tight budgets come from the macro: run and int_rst must settle 8 ns after the rising edge, because phase_gen
+waits about 9 ns for them, and sel_in must settle before the falling edge, when its latches close. dv is taken to
+arrive up to 2 µs after the rising edge. Port budgets count from the mean clock arrival at the registers, so the
+flow repairs timing once the tree is built and the SDC is read again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Routed
+   * - Worst setup slack, both corners
+     - at least 0 ns
+     - 5.942 ns (run and int_rst)
+   * - Worst hold slack, both corners
+     - at least 0 ns
+     - 0.102 ns
+   * - Detailed-routing DRC and antenna violations
+     - 0
+     - 0
+
+The figures come from ``signoff sim signoff/alstherm_dem.toml flow`` on commit 27a0af6, which took 6.6 minutes on
+one thread. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %, detailed routing started
+from 141 violations and took 6.5 minutes of a 9.8-minute flow, with the same verdict (setup 6.001 ns, hold
+0.098 ns, no violation).
+
+Real-number model
+-----------------
+
+``model/alstherm_afe_model.sv`` models alstherm_afe cycle for cycle and runs with the controller in Icarus. It
+follows phase_gen's edges about 10 ns after the clock's: at a rising edge with run high, φ1 begins and the
+comparator decides on the charge of C_int, and at the falling edge the capacitors sample and the one that dv
+chose transfers. The sel latches pass sel_in in φ1 and while run is low, the dv latch is held low until the first
+int_rst, and C_int is shorted while int_rst is high, so the controller gives the same count as on transistors (49
+of 96 at tt, 25 °C, in a hand run from tt parameters, as in the whole-circuit run). vint is in volts. It sits at vcm plus the OTA's offset in φ1 and
+during the reset, and moves by the charge over C_int in φ2, so the residue is read as on the macro.
+
+The charge of a cycle is that of the two bottom plates, ``−Cdv·(bottom − e1) − Cbe·(bottom − e5)``, and the OTA's
+finite gain A divides the new charge by ``1 + (Cdv + Cbe + Csn)/(C_int·(1 + A))``, a leak toward vcm. Each
+cycle also adds the charge q that the transistors leave beyond the ideal transfer, so that
+
+``Q[n+1] = (Q[n] + ΔQ[n] + q[n]) / (1 + (Cdv + Cbe + Csn)/(C_int·(1 + A)))``
+
+where q[n] is q_after_dvbe when transfer n − 1 was a ΔVBE transfer, q_after_vbe when it was a VBE transfer, and
+q_first in the first counted cycle, which also holds the reset switch's release (Agreement). The emitters
+come from the unit currents, ``VBE = n·VT·ln(I·β/(β + 1)/IS)``, with each unit current the bias current
+``(ΔVBE_b + Vos)/Rb·(β_b + 1)/β_b`` times the mirror ratio and the unit's own error. The rotation is whatever
+sel_in holds, so the model does not depend on the controller's order.
+
+``alstherm/model_params.py`` makes the parameters file inside a command bench, from block runs at the corner
+and temperature with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn core is simulated extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - unit currents, e1 and e5 of the six phases, vcm
+     - operating points of the bias and core as in the error and ratio benches (guesses per corner, no
+       stepping, v(vdd) and the bias checked)
+   * - β of Q1 and Q5, emission coefficient
+     - single units beside the core fed a quarter of i(out1) and of i(out5)
+   * - ΔVBE_b, Rb, β_b, the bias OTA's offset
+     - the same operating points. The bias relation must give Q_b1's current within 1 %.
+   * - IS of Q1 and Q5
+     - fitted so that the model's emitters land on the six phases', within 5 µV (under 0.0001 µV in the runs)
+   * - Cdv, Cbe, C_int, the rest on the summing node
+     - the capacitors of sc_integrator, sorted by their nets and valued by ngspice at the corner
+   * - OTA gain and offset
+     - operating points of the integrator in φ1 and in φ2 with vint moved ±0.1 V by a 1 GΩ path
+   * - comparator offset
+     - the comparator alone, inp bisected to where it tips, in 40 ns transients of 20 ps steps (with 2 ns steps
+       the decisions near the offset came out at random)
+   * - noise
+     - .noise of the bias and core, and of the integrator in φ1 and φ2
+   * - q_after_dvbe, q_after_vbe, q_first
+     - a 12-cycle transient of the analog top without its controller, with the clock, run, int_rst and sel_in
+       driven through 1 kΩ as the controller drives them (Agreement)
+
+ngspice has no periodic noise analysis, so the noise is an estimate from .noise, applied in the model as seeded
+random numbers each cycle. VBE and ΔVBE (taken as e5 − e1, so that the bias's noise on both emitters does not
+count twice) are weighted by the sinc of a 4092-cycle average from 1 Hz up, with the noise above half the clock
+aliased, and turned into white per-cycle figures that give the same average. The summing node's noise is
+taken as the change from the sampling edge to the end of φ2, from the spectra of both phases, so CDS removes
+what is slow. kT/C of the transferring capacitor is added on top, although the switches' noise is already in
+the summing node's spectrum. res_xhigh_po is silent in .noise (its body is a behavioural resistor), so the
+noise decks place beside each Rb segment and Rβ a resistor of its value and a VCCS of minus its conductance.
+A deck of one res_high_po checks that the kit's linear poly resistor makes 4kTR.
+
+The resolution bench (``python3 -m alstherm.resolution``) converts 4092 cycles once without noise and with
+seeds 1 to 60. resolution_c is the rms of the reading from the count alone against the noise-free reading from
+count and residue, so quantisation counts, and resolution_residue_c is the same from count and residue. The
+figures of ``signoff sim signoff/alstherm_dem.toml resolution --corner X`` on commit 09015f8, before the vcm
+filter (next section), were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - resolution_c
+     - resolution_residue_c
+     - Summing node, ΔVBE, VBE (per cycle)
+     - OTA gain
+   * - tt, 25 °C
+     - 0.0916 °C
+     - 0.0784 °C
+     - 566, 623, 569 µV
+     - 83.4 dB
+   * - slow_cold, 0 °C
+     - 0.1009 °C, missed
+     - 0.0852 °C
+     - 547, 631, 562 µV
+     - 82.4 dB
+   * - fast_hot, 70 °C
+     - 0.0904 °C
+     - 0.0884 °C
+     - 686, 599, 565 µV
+     - 83.9 dB
+
+The same bench with 30 seeds on commit 8f42326 gave 0.0922, 0.0931 and 0.0890 °C, so the slow_cold figure sits
+on the limit within the spread of the seeds. At slow_cold, with the model's noise terms turned on one at a time
+(hand runs of its parameters file), count and residue read 0.0064 °C with kT/C alone, 0.071 °C with the
+summing node's noise and 0.052 °C with ΔVBE's, and the count alone reads 0.071 °C with kT/C alone, which is the
+quantisation at that temperature. The summing node's noise is the bias's on vcm (about 2 µV/√Hz at 20 kHz at
+tt, mostly the tap-lift resistors R_L and Q_b1 multiplied by Rvcm/Rb), which reaches the summing node in both
+phases and which CDS only removes below about 16 kHz. ΔVBE's is the flicker noise of Q1's units, which the
+rotation does not move. The plan's 0.05 °C counted kT/C and the OTA alone.
+
+Every capacitor of sc_integrator is a square MIM unit whose side follows from one ``cu`` of 100 fF, so the
+units are written once. The side is 6.91 µm (99.7 fF at tt) against the 6.92 µm drawn before. The planted fault
+``fault_capacitor_prefix`` writes cu as 100a, and every unit shrinks a thousandfold while the 10 fF of wiring
+on the summing node stays. With the fault the model read 0.831, 0.469 and 2.08 °C at tt, slow_cold and
+fast_hot (30 seeds, a scratch copy of commit 8f42326 with the patch), more than twice the limit at every
+corner.
+
+vcm filter
+----------
+
+The resolution row missed at slow_cold by 0.0009 °C, and the summing node's noise was its largest term. Most of
+that noise came from vcm. vcm is the unit current through the 1.44 MΩ res_high_po above the nbias diode, so the
+current noise of the PTAT loop reaches vcm multiplied by about 5.6, and the 2 pF on vcm leaves it flat up to
+about 55 kHz. Any change of the OTA's reference between the end of φ1 and the end of φ2, 10 µs apart, puts
+(Cdv + Cbe + Csn)·Δvcm into C_int.
+
+The OTA now takes vcm through vcm_filter, which ``spice/sc_integrator.sp`` defines and alstherm_afe places once:
+2.9 MΩ of res_high_po and a 9.4 pF MOS capacitor (nfet_01v8, two of 40/16, inverted at 0.8 V), a time constant
+of 25 µs at fast_hot to 29 µs at slow_cold. An lvt switch shorts the resistor while g_rst is high, so the
+filtered reference follows vcm during power-up and the reset cycle and does not drift into the first cycles of
+a conversion. The resistor is a res_high_po so that its own noise shows in .noise. By estimate it adds about
+15 µV to the per-cycle figure, 2kT/C·(1 − e^(−T/τ)) with T = 10 µs.
+
+A few things about the filter are worth knowing:
+
+* Its load on vcm is part of the bias loop, because the bias OTA's output sink mirrors nbias, whose current
+  comes through the vcm resistor. With a filter inside each of the stability bench's three integrator copies,
+  the bias loop's phase margin at tt read 82.9° to 85.1°, against 77.9° to 80.4° with one filter and 71.0° to
+  74.0° with none. alstherm_afe, the stability bench and the model's integrator deck therefore place one filter,
+  which feeds every integrator copy, and ``tests/test_vcm_filter.py`` checks that.
+* At power-up the switch is closed, so vcm carries the filter's 9.4 pF besides its own 2 pF. The startup bench
+  had neither and now carries both. The unit current came within 1 % of its final value at 138.5 µs at tt and
+  0 °C (69 µs without the load), and at 174.5 µs at slow_cold and 0 °C, against the row's 500 µs.
+* When g_rst falls, the switch's gate pulls vcm down by about 110 µV, which vcm recovers within a few
+  microseconds, and the filtered node then moves by about 30 µV over the first 100 µs of the conversion (hand
+  run of the conversion deck at tt with both nodes saved). That is about 0.002 °C in a 96-cycle reading.
+* The switch leaves on the capacitor the noise that vcm has when it opens, and that sample decays through the
+  first cycles. We estimate 0.001 °C rms in a 4092-cycle reading, and the model leaves it out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Attempt on the resolution
+     - Figures
+     - Run
+   * - 1. The filter inside sc_integrator, so that every integrator copy in a bench carried its own
+     - resolution_c 0.0750, 0.0809 and 0.0631 °C at tt, slow_cold and fast_hot (summing node 302, 383 and
+       314 µV a cycle). At tt the bias loop had 82.9° to 85.1° from three filters on vcm, the integrator
+       100.4° to 100.9°, the conversion error was −0.153 °C and the start-up error 0 %.
+     - ``signoff sim signoff/alstherm_dem.toml BENCH --corner X`` on commit c465a39
+   * - 2. The same filter as its own subcircuit, one on vcm in every deck, and the startup bench with the
+       modulator's load on vcm
+     - Met at every corner, and kept (table below).
+     - the same commands on commit b5a76f4
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of attempt 2
+     - tt
+     - slow_cold
+     - fast_hot
+   * - resolution_c
+     - 0.0750 °C
+     - 0.0758 °C
+     - 0.0652 °C
+   * - resolution_residue_c
+     - 0.0586 °C
+     - 0.0634 °C
+     - 0.0547 °C
+   * - Summing node, per cycle
+     - 306 µV
+     - 386 µV
+     - 320 µV
+   * - Bias loop phase margin, 0 and 70 °C
+     - 77.9° to 80.4°
+     - 78.9° to 81.9°
+     - 76.3° to 78.4°
+   * - Integrator phase margin, 0 and 70 °C
+     - 100.4° to 100.9°
+     - 104.5° to 105.1°
+     - 95.8° to 96.2°
+   * - Start-up error at 500 µs
+     - 0 %
+     - 0 %
+     - not run
+   * - Conversion error, 96 cycles, no mismatch
+     - −0.153 °C
+     - −0.228 °C
+     - −0.236 °C
+   * - Supply shift
+     - 0.079 °C
+     - not run
+     - not run
+
+The same commands on the parent commit 5b2df34, on the same machine, gave a conversion error of −0.142 °C at
+tt, 71.0° to 74.0° in the bias loop, 100.5° to 101.1° in the integrator and a supply shift of 0.082 °C. The
+conversion error at tt moved by −0.011 °C, of which the hand run above puts about 0.002 °C on the filter's
+settling. The rest was not traced. At slow_cold and fast_hot the conversion error is within 0.002 °C of the
+clean-clone run of commit e6da0e2. At the crossed corners the start-up error was 0 to 0.0007 % at ff_rc_high,
+and at ss_rc_low the integrator had 94.1° and the bias loop 75.0° to 77.4°. The 96-cycle conversion at tt
+took 170 s of CPU (``/usr/bin/time`` around
+``signoff sim signoff/alstherm_dem.toml conversion --corner tt --samples 0``, with other simulations on the
+machine). With the filter, the planted fault ``fault_capacitor_prefix`` read 0.433 °C at slow_cold (60 seeds,
+a scratch copy of commit b5a76f4 with the patch), still more than twice the limit. tt and fast_hot were not
+run with the fault.
+
+The estimate of the summing node's noise errs high. What remains of it is mostly the OTA's own noise, sampled
+at the end of φ1, and the noise of the bottom-plate switches. The switches' noise reaches sn above the OTA's
+bandwidth, where sn follows the bottom plates through Cdv and no charge moves, so v(sn) counts it even though
+kT/C is added on top. In a hand copy of the integrator deck at slow_cold, the charge on the summing node taken
+as (Cdv·(sn − bdv) + Cbe·(sn − bbe) + Csn·sn)/(Cdv + Cbe + Csn) gave 438 µV a cycle without the filter and
+200 µV with it, against 547 and 385 µV from v(sn). Above 2 MHz most of sn's noise came from Cdv's switch to e1.
+The bench keeps v(sn). ΔVBE's 631 µV a cycle at slow_cold is the flicker noise of pnp_quad's PNPs (598 µV of it
+in a .noise run that kept each device's share, against 97 µV from the unit sources), and it was left as it is
+because the row is met without touching the drawn core.
+
+Agreement
+---------
+
+The agreement bench (``python3 -m alstherm.agreement``) converts 96 cycles twice at the corner and temperature.
+The transistor run is the conversion bench's deck composed on signoff's header and netlist, so the controller
+runs in d_cosim and the drawn core is extracted. The model run is the controller and the model in Icarus, with
+the noise off and the parameters from block runs at the same corner and temperature. agreement_c is the model's
+reading less the transistors', both from count and residue with the nominal capacitor ratios.
+
+Without a charge term the model read up to 0.42 °C above the transistors (attempt 0 below). We read the
+whole-circuit waveforms cycle by cycle as the model would, taking C_int's charge at the end of each φ2 less the
+ideal transfer of the model's own emitters for that cycle's unit and decision. At tt and 0 °C (the agreement
+bench's waveforms on commit 175f248) the charge left over was 59 aC a cycle after a ΔVBE transfer and −8 aC after a
+VBE transfer, whatever the cycle's own transfer, and −122 aC in the first counted cycle. Fitted against vint it
+moved by −56 aC/V, within the spread of 12 aC.
+
+A short transient of the analog top without its controller (``alstherm/transfer_charge.py``) shows the same
+charges. The bias, core and modulator start from an operating point with the starting guesses, and the bench
+drives the clock, run, int_rst and sel_in through 1 kΩ as the controller does, with the reset cycle first and
+the counted cycles in the controller's order. The comparator makes the decisions. C_int's charge is read as
+C_int·(vint − ci) at the end of each φ2, which is the model's charge Q for any OTA gain, and a cycle's leftover is
+``Q[n+1]·(1 + leak) − Q[n] − ΔQ[n]``. The split by the previous transfer follows the integration's tolerance,
+while the mean hardly moves (tt, 25 °C, hand runs of the block deck of commit a623ddb with the settings named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - After a ΔVBE transfer
+     - After a VBE transfer
+     - Mean of the counted cycles after the first
+     - CPU
+   * - reltol 1e-3, as in the conversion bench
+     - 67 aC
+     - −11 aC
+     - 25 aC
+     - 30 s, 14 cycles
+   * - reltol 1e-4
+     - 37 aC
+     - 20 aC
+     - 28 aC
+     - 83 s, 14 cycles
+   * - reltol 1e-5, trtol 1, chgtol 1e-17, 50 ns step cap
+     - 28 to 33 aC in every cycle
+     -
+     - 30.5 aC
+     - 777 s, 14 cycles
+
+The split is therefore the integration's, and the mean is the circuit's. At tt and 70 °C the tight run gave 34 to
+38 aC in every cycle (mean 36 aC), the block run at reltol 1e-4 45 and 23 aC, and at reltol 1e-3 both the block
+run (mean 57 aC) and the whole circuit (mean 62 aC) carry about 25 aC a cycle that the tight run does not.
+
+Changes to a scratch copy of the block deck (tt, 25 °C, reltol 1e-4, 8 counted cycles) show where the mean comes
+from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Mean leftover a cycle
+   * - none
+     - 30.7 aC
+   * - fb 0.42 µm, as wide as u
+     - 49.7 aC
+   * - fb 0.475 µm
+     - 15.3 aC
+   * - the comparator's input on a copy of ci
+     - 27.5 aC
+   * - a 25 kHz clock
+     - 81.5 aC
+   * - ``option gmin=1e-15``
+     - −19.3 aC
+
+Between the sampling edge and the end of φ2 the summing node and the bottom plates move by a few microvolts, which
+accounts for 2 to 3 aC of the mean. The part that grows with the clock period is a current into the summing node.
+With run low after three cycles, which holds the residue, C_int's charge rose by 3.3 aC/µs with every node still to
+1 µV, by 2.5 aC/µs with the reset switch taken out, and by 0.004 aC/µs with gmin at 1e-15 S. ngspice places gmin
+(1e-12 S by default) across every junction of the MOS models, and four junctions at about 0.82 V sit on the summing
+node and ci (u, both sides of fb, and rst), so 4 × 0.82 V × 1 pS = 3.3 pA in φ2 and half of it on ci alone in φ1,
+about 50 aC a cycle. The kit's own junction current there is 0.30 pA at tt and 70 °C (the same hold with gmin at
+1e-15 S, against 3.66 pA with the default). The rest of the mean, about −20 aC, is the top-plate switches'
+injection, which fb's width moves by about −0.6 aC/nm, and the first cycle's −146 aC also holds the reset switch's
+release. The conversion rows' error of −0.14 to −0.24 °C is therefore mostly gmin. With gmin at 1e-15 S the block
+run's −19 aC a cycle would read about +0.09 °C at tt and 25 °C, at 640 °C per unit of μ. We keep ngspice's default
+in the block run, as in the conversion bench, so that the model follows the transistor runs.
+
+The model takes its three charges from a 12-cycle block run at the corner and temperature at reltol 1e-4, which
+costs about 40 s of CPU. q_after_dvbe and q_after_vbe are the means over the counted cycles after the first,
+grouped by the decision before, and q_first is the first cycle's. The parameters file carries them as
+charge_after_dvbe_coulomb, charge_after_vbe_coulomb and charge_first_coulomb. In the runs of attempt 2 below,
+q_after_dvbe grows with temperature and is largest at slow_cold, q_after_vbe hardly moves, and q_first differs most
+between the corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - q_after_dvbe at 0, 25 and 70 °C
+     - q_after_vbe
+     - q_first
+   * - tt
+     - 35, 37, 46 aC
+     - 22, 21, 23 aC
+     - −148, −146, −135 aC
+   * - slow_cold
+     - 43, 43, 56 aC
+     - 22, 21, 22 aC
+     - −79, −80, −67 aC
+   * - fast_hot
+     - 26, 28, 32 aC
+     - 22, 22, 28 aC
+     - −217, −216, −207 aC
+
+A kind that fewer than three cycles follow takes the mean of them all, with a note, because the split is mostly the
+integration's. That happens under the planted fault fault_capacitor_prefix, whose modulator makes ΔVBE transfers
+only, and the faulted model then read 0.776, 0.462 and 1.919 °C at tt, slow_cold and fast_hot (``signoff sim
+signoff/alstherm_dem.toml resolution --corner X`` on a scratch copy of commit 053277e with the patch), more than
+twice the limit at every corner as before. On the same commit without the fault the resolution bench read 0.0864 °C
+at tt, against 0.0916 °C without the charges (commit 09015f8). The resolution bench now lists phase_gen among its
+cells, for the transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Attempt
+     - tt, 0, 25 and 70 °C
+     - slow_cold
+     - fast_hot
+     - Run
+   * - 0. No charge term, barrel order
+     - 0.132, 0.155, 0.294 °C
+     - 0.273, 0.304, 0.424 °C, missed at 25 and 70 °C
+     - 0.183, 0.056, 0.220 °C
+     - ``signoff sim signoff/alstherm_dem.toml agreement --corner X`` on commit dab5d7c. The shuffled order on
+       commit 175f248 gave 0.133, 0.165 and 0.291 °C at tt.
+   * - 1. The charges from the block run
+     - 0.003, 0.037, 0.145 °C
+     - 0.138, 0.175, 0.271 °C
+     - 0.066, −0.069, 0.072 °C
+     - the same command on commit a623ddb
+   * - 2. The whole circuit at reltol 1e-4 in the agreement bench
+     - 0.006, 0.002, 0.003 °C
+     - −0.005, 0.000, 0.000 °C
+     - 0.006, 0.004, 0.003 °C
+     - the same command on commit 961796d (slow_cold) and 04bdeb9 (tt and fast_hot), which differ in
+       docstrings and error messages only
+
+In attempt 1 every point was met, but most of what was left at 70 °C and at slow_cold was the transistor run's own
+integration error. With the whole circuit at reltol 1e-4 the two readings agree within 0.007 °C everywhere. At tt
+and 70 °C the whole circuit read 69.700 °C at reltol 1e-3 and 69.842 °C at 1e-4, against 69.845 °C for the model (a
+hand run of the composed deck, 303 s of CPU, against 192 s at reltol 1e-3 in ``make cpu``). The conversion bench
+keeps reltol 1e-3 for its own rows, and the agreement bench runs the same deck at 1e-4.
+
+The clean-clone sign-off run of commit 018112f, the first with both the vcm filter and the transfer-charge block
+run, gave agreement_c from −0.043 to 0.0002 °C at eight of the nine points and resolution_c of 0.0867 °C at
+slow_cold and 0.0495 °C at fast_hot. At tt and 25 °C the block run voided itself in both benches: the modulator
+has no starting guesses, and on the way to its operating point ngspice's dynamic gmin stepping took res_xhigh_po
+(xbias.xrb2) out of range and printed an error before true gmin stepping converged. With ``gminsteps=10`` in
+that deck (spice3 gmin stepping, then source stepping) the run of commit 2f0d72d had values at every point, but
+the operating point moved and agreement_c read −0.33 to −0.43 °C at six points, so the change was reverted. Both
+rows and the capacitor fault, which signoff counts as uncaught while the clean row has no value, stay on the
+pending list. Starting guesses for the modulator's nodes, taken like the bias's from a power-up transient, are
+the next step.
 
 Top-plate switches
 ------------------

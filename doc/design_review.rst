@@ -25,8 +25,8 @@ each one, the fix that the design carries, and the test or run that now covers i
      - The stability bench prints the headroom devices' margins (``op_*`` lines) at every corner and at 0 and
        70 °C. The startup row runs at ss with 70 °C.
    * - R2
-     - A modulo-6 rotation locks to the bitstream near μ = ½ (about 24 °C), so every ΔVBE transfer uses the same
-       three units for the whole conversion.
+     - A modulo-6 rotation locks to the bitstream near μ = ½ (18.6 °C through the committed fit), so every ΔVBE
+       transfer uses the same three units for the whole conversion.
      - serious
      - Barrel order in the controller (the starting unit advances each rotation), and dem_mode, which steps the
        pointer only after a ΔVBE transfer.
@@ -50,7 +50,7 @@ each one, the fix that the design carries, and the test or run that now covers i
      - The decision is latched in phase_gen during φ1 and held through φ2. φ2's branch is chosen from that latch,
        and the controller counts the same bit at the next rising edge.
      - conversion rows. The conversion bench prints ``dv_to_phi2_us`` and checks ``count`` against the count of
-       cycles with dv low. ``tests/test_ctrl.py`` checks the count against dv.
+       cycles with dv low. ``tests/test_ctrl.py`` and the logic bench check the count against dv.
    * - R5
      - The start-up figure was judged against the end of its own run, so a dead bias scored 0 %.
      - serious
@@ -62,7 +62,7 @@ each one, the fix that the design carries, and the test or run that now covers i
      - moderate
      - n_rot is latched at start and compared with a rotation counter. 1 to 682 are converted, any other value
        ends at once with bad_length and a zero count.
-     - ``tests/test_ctrl.py`` cases 0, 1, 16, 682, 683 and 1023. The logic bench row is not built yet.
+     - ``tests/test_ctrl.py`` and the logic_bench row, cases 0, 1, 16, 682, 683 and 1023.
    * - R7
      - The int_ota output stack has no room at 1.62 V with gm/ID 6 devices.
      - moderate
@@ -75,7 +75,9 @@ each one, the fix that the design carries, and the test or run that now covers i
      - moderate
      - The planted fault writes Cu as 100a, and is kept only once the faulted model shows more than twice the
        limit at every corner.
-     - Not built yet: the model and its fault are on the pending list.
+     - fault_capacitor_prefix on the resolution row, run by signoff in CI. On a scratch copy of commit 053277e
+       with the patch, with the vcm filter and the model's leftover charge, the faulted model read 0.776, 0.462
+       and 1.919 °C at tt, slow_cold and fast_hot (design notes, Real-number model and Agreement).
    * - R9
      - The error budget left out PNP and MIM mismatch, so the plain sum became 1.19 °C.
      - moderate
@@ -138,10 +140,10 @@ behavioural loop and belongs to the model.
        count that differs from the decisions or unsettled emitters passed.
      - serious
      - The conversion post script fails when the count differs from the cycles with dv low, when sel is not
-       one-hot in a cycle, or when the pointer leaves the controller's order (barrel or dem_mode), and prints
-       the settling of e1 and e5 over the last microsecond before each sampling edge.
-     - ``tests/test_conversion_post.py`` (a count that differs, a stuck pointer, two units on e1, dem order,
-       settling in either order). The project row conversion_mismatch, three seeded samples at tt.
+       one-hot in a cycle, or when the pointer leaves the controller's order (shuffled, barrel or dem_mode),
+       and prints the settling of e1 and e5 over the last microsecond before each sampling edge.
+     - ``tests/test_conversion_post.py`` (a count that differs, a stuck pointer, two units on e1, each order
+       against the others, settling in either order). The project row conversion_mismatch, three seeded samples at tt.
    * - C3
      - A 96-cycle whole-circuit conversion cost 37 to 51 CPU-minutes, nearly all of it in the phase generator's
        slow edges at trtol 1.
@@ -181,8 +183,17 @@ behavioural loop and belongs to the model.
        current under 8 µA at every corner as a project row.
      - README. supply_current_corners.
    * - C9
-     - Barrel order still locks to the bitstream near μ = 7/12, about 7 °C above the range.
+     - Barrel order still locks to the bitstream near μ = 7/12, which reads 70.7 °C through the committed fit, at
+       the top of the range. With the ratio bench's unit currents in the model it reads 0.27 °C off at 71.0 °C and
+       0.24 °C off at 70.4 °C.
      - moderate
-     - Not yet fixed: an order that still rotates every clock but is decorrelated from the bitstream is to be
-       compared with barrel order and dem_mode in the model, with the ratio bench's unit currents.
-     - Not built: the model is on the pending list.
+     - The default order is shuffled. It still steps every clock and visits every unit once in each group of six
+       cycles, but an LFSR picks each group's start and direction, so it does not lock to the bitstream. In the
+       model with the 30 samples of the ratio bench, its worst error against equal units is 0.050 °C from 0 to
+       80 °C, against 0.094 °C from 0 to 70 °C and 0.274 °C up to 80 °C for barrel order, so it stays the default.
+       Barrel order stays behind a module parameter, and dem_mode (0.020 °C) stays a mode because it does not
+       step every clock.
+     - ``make rotation-study``, outside CI: the model study (``alstherm/rotation_study.py``, figures in the design
+       notes, Rotation order) and the behavioural loop (``tests/test_rotation_order.py``). Neither gates anything.
+       ``tests/test_rotation_study.py`` checks the study's reader of the ratio logs and its mirror against the
+       model. The logic_bench row checks the order cycle by cycle.

@@ -1,4 +1,4 @@
-* sc_integrator: CDS switched-capacitor integrator around int_ota
+* sc_integrator: CDS switched-capacitor integrator around int_ota, and the filter of its vcm
 
 .include int_ota.sp
 
@@ -10,34 +10,39 @@
 
 xota vdd vss vcm sn out nbias int_ota
 
-* Cdv, 16 unit capacitors of 100 fF, top plate (c0) on sn
-xcdv0 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv1 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv2 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv3 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv4 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv5 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv6 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv7 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv8 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv9 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv10 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv11 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv12 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv13 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv14 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdv15 sn bdv sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* Cu, the unit of every capacitor below: a square cap_mim_m3_1 whose side gives cu at the kit's typical
+* densities (2 fF/um2 of area, 0.19 fF/um of edge, sides 25 nm short of drawn), on the 5 nm grid
+.param cu=100f
+.param cu_side={floor(200 * ((sqrt(0.5776 + 8e15 * cu) - 0.76) / 4 + 0.025) + 0.5) / 200}
+
+* Cdv, 16 units, top plate (c0) on sn
+xcdv0 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv1 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv2 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv3 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv4 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv5 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv6 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv7 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv8 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv9 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv10 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv11 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv12 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv13 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv14 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcdv15 sn bdv sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
 
 * Cbe, one unit
-xcbe sn bbe sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcbe sn bbe sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
 
 * C_int, 6 units from ci to vint
-xcint0 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint1 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint2 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint3 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint4 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcint5 ci vint sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcint0 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint1 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint2 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint3 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint4 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+xcint5 ci vint sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
 
 * bottom-plate switches
 xsdv1 bdv g_dv_e1 e1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,3 +64,15 @@ cwire_ci ci vss 5f
 cwire_bdv bdv vss 20f
 cwire_bbe bbe vss 3f
 .ends sc_integrator
+
+* vcm filter, 2.9 MOhm and 9.4 pF, 25 to 29 us over the corners
+* vcm carries the bias's current noise times the 1.44 MOhm above nbias, and CDS removes only what stays still
+* over the 10 us between the sampling edges. The switch shorts the resistor while g_rst is high, so the
+* filtered reference settles during power-up and the reset cycle. Place one filter on vcm: its load there is
+* part of the bias loop, through nbias and the bias OTA's output sink.
+.subckt vcm_filter vcm filtered g_rst vss
+xr_a vcm r_mid vss sky130_fd_pr__res_high_po w=0.35 l=1445
+xr_b r_mid filtered vss sky130_fd_pr__res_high_po w=0.35 l=1445
+xc vss filtered vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ MOS capacitor, inverted at 0.8 V
+xs vcm g_rst filtered vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends vcm_filter

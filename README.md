@@ -45,9 +45,9 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 |---|---|---|---|
 | clk | input | 1 | the same 50 kHz clock as the macro |
 | rst_n | input | 1 | low returns to idle with run low and holds the integrator in reset until the first start |
-| start | input | 1 | sampled high at a rising edge starts a conversion; ignored while busy |
+| start | input | 1 | a rising edge of start (low at one rising clock edge, high at the next) starts a conversion; ignored while busy, and held high it runs one conversion only |
 | n_rot | input | 10 | rotations to convert, latched at start; 1 to 682 gives 6·n_rot cycles (682 gives 4092) |
-| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses barrel order |
+| dem_mode | input | 1 | high steps the pointer only after a ΔVBE transfer; low (the default) uses the shuffled order |
 | dv | input | 1 | the macro's decision |
 | sel_in | output | 6 | one-hot rotation pointer to the macro |
 | int_rst | output | 1 | integrator reset, high in the first cycle of a conversion and from reset to the first start |
@@ -57,37 +57,53 @@ alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, 
 | bad_length | output | 1 | with done, n_rot was 0 or above 682 and nothing was converted |
 | count | output | 12 | VBE transfers (cycles with dv low) of the last conversion |
 
+The pointer starts every conversion on unit 0. In the shuffled order it steps one unit up or down each clock,
+so every group of six counted cycles visits each unit once. After each group it jumps 1 to 5 units up and takes a
+new direction, both from an 11-bit LFSR (x¹¹ + x⁹ + 1) that every start restarts from 0x5A7. The order therefore
+does not lock to the bitstream, no unit runs on two clocks in a row, and every conversion sees the same sequence.
+The first 18 units are 0 1 2 3 4 5, 1 2 3 4 5 0, 1 2 3 4 5 0, and the first downward group is the sixth
+(2 1 0 5 4 3). The module parameter BARREL_ORDER = 1 selects barrel order instead, in which each rotation starts one
+unit further on, and dem_mode overrides both. Because start is taken on its rising edge, a start that rises while
+busy is dropped, even if it is still high when the conversion ends.
+
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit e6da0e2 (8 cores,
-2026-12-20, 16 minutes with other simulations sharing the machine), whose figures are equal, value for value, to
-those of the earlier clean-clone run of commit b714c4d (12 minutes): SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the front end, where every miss is
-a row of the model, the logic or the flow that is not built yet (see `signoff/pending`). unit_array and pnp_quad
-are drawn and every bench below simulates their extracted netlist, with the capacitance of their wiring. Every
-other block is a schematic.
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit 018112f (8 cores,
+2026-12-20, 29 minutes): SIGNOFF PASS for the drawn core and for the crossed corners, and for the front end every
+row met except where the modulator's transfer-charge block run voided itself at tt and 25 °C (see `signoff/pending`
+and the design notes, Agreement). unit_array and pnp_quad are drawn and every transistor bench simulates their
+extracted netlist, with the capacitance of their wiring. Every other block is a schematic. Resolution and
+agreement come from the real-number model with its parameters from block runs at the same corner.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
-| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.376 to 0.285 °C | tt, slow_cold and fast_hot, 20 mismatch samples each |
+| Error after the 25 °C trim, 0 to 70 °C | ±1.0 °C | −0.376 to 0.285 °C | tt, slow_cold and fast_hot, 20 mismatch samples each, extracted core |
 | Error before the trim (reported) | none | −0.821 to 0.897 °C | the same runs |
-| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0001 to 5.0002 | tt, 25 °C, 30 samples |
+| Rotation-averaged current ratio, mean ± 3σ | 5 ± 0.0025 | 5.0001 to 5.0002 | tt, 25 °C, 30 samples, extracted core |
 | Static current ratio, one phase (reported) | none | 4.951 to 5.054 (mean ± 3σ) | tt, 25 °C, 30 samples |
-| Bias current error 500 µs after the ramp to 1.62 V | at most 1 % | 0 to 0.0007 % | every corner, 0 and 70 °C |
-| Bias loop phase margin | at least 60° | 68.1° to 77.2° | every corner, 0 and 70 °C |
-| Integrator phase margin | at least 60° | 94.3° to 105.3° | every corner, 0 and 70 °C |
-| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.011 to 0.162 °C | every corner, 25 °C, 24-cycle conversions |
+| Bias current error 500 µs after the ramp to 1.62 V | at most 1 % | 0 % | every corner, 0 and 70 °C |
+| Bias loop phase margin | at least 60° | 76.3° to 81.9° | every corner, 0 and 70 °C |
+| Integrator phase margin | at least 60° | 95.8° to 105.1° | every corner, 0 and 70 °C |
+| Reading change from 1.62 to 1.98 V | at most 0.2 °C | 0.023 to 0.089 °C | every corner, 25 °C, 24-cycle conversions |
 | Supply current | at most 8 µA | 5.36 µA | tt, 1.8 V, 25 °C, mean over a 96-cycle conversion |
 | Supply current at the other corners (project row) | at most 8 µA | 4.21 µA (slow_cold), 7.64 µA (fast_hot, 1.98 V, 70 °C) | 96-cycle conversions |
-| 96-cycle conversion against its own node voltages | ±0.3 °C | −0.144 °C at tt, −0.238 to −0.144 °C over every corner | no mismatch |
-| The same with mismatch (project row) | ±0.3 °C | −0.160 to −0.029 °C | tt, 3 samples |
-| Start-up and integrator margin at the crossed corners (project rows) | 1 %, 60° | 0 %, 94.3° | ff with high res and cap at 1.98 V and 70 °C, ss with low res and cap at 0 °C |
+| 96-cycle conversion against its own node voltages | ±0.3 °C | −0.154 °C at tt, −0.237 to −0.154 °C over every corner | no mismatch |
+| The same with mismatch (project row) | ±0.3 °C | −0.175 to 0.032 °C | tt, 3 samples |
+| Resolution of a 4092-cycle reading from the count, model, noise estimated from .noise | at most 0.1 °C rms | 0.0867 °C (slow_cold), 0.0495 °C (fast_hot); no value at tt | 60 seeds |
+| Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.043 to 0.0002 °C; no value at tt, 25 °C | every corner at 0, 25 and 70 °C |
+| Logic bench failures and unknown outputs | 0 | 0 | controller and model in Icarus, both orders and dem_mode |
+| Controller's worst setup and hold slack, routed | at least 0 ns | 5.941 ns and 0.102 ns | slow and fast Liberty, 5 % derates |
+| Controller's routing DRC and antenna violations | 0 | 0 | the same flow run |
+| Crossed corners (project rows, `signoff/alstherm_crossed.toml`) | the same limits | every row met | ss with low res and cap at 1.62 V, ff with high res and cap at 1.98 V |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
-| Resolution, agreement, logic bench, flow | | no bench yet | |
+
+Both planted faults of the front end were run. fault_pointer_skip was caught by the logic bench.
+fault_capacitor_prefix is listed as uncaught by signoff because the resolution row has no value at tt without it.
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
 1.98 V, 70 °C, high res and cap), where an earlier design failed. The 0.3 °C stretch goal of the trimmed error is
-missed at slow_cold (−0.376 °C, two of 895 values).
+missed at slow_cold (−0.376 °C, at two of the 900 points of the mismatch sweeps, 60 runs of 15 temperatures).
 
 ## Quick start
 
@@ -103,8 +119,8 @@ whole sign-off of both configurations:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
-layout of the core, and calls `make test`. It took 12 minutes on an otherwise idle machine of 8 cores (commit b714c4d)
-and 16 minutes with other simulations running beside it (commit e6da0e2).
+layout of the core, and calls `make test`. It took 29 minutes on 8 cores (commit 018112f), most of it in the nine
+whole-circuit runs of the agreement bench.
 
 ## Sign-off
 
@@ -112,7 +128,11 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 typical, slow-cold and fast-hot corners and holds every figure to the specification's locked limits. Two
 configurations include them: `signoff/alstherm_dem.toml` (kind models) judges the whole front end, with the drawn
 core extracted, and `signoff/alstherm_core.toml` (kind analog) judges the drawn core alone, its DRC, LVS and
-rotation-averaged ratio, and the planted faults of the core. The last line of each run is the verdict, and only
+rotation-averaged ratio, and the planted faults of the core. A third, `signoff/alstherm_crossed.toml`, runs the
+same transistor benches at two crossed corners of the project's own (ss with low resistors and capacitors at
+1.62 V and 0 °C, ff with high ones at 1.98 V and 70 °C) and holds them to the specification's limits.
+`signoff/alstherm_blocks.toml` holds the cells and transistor benches that the front end's and the crossed
+corners' configurations share. The last line of each run is the verdict, and only
 SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, and CI prints that
 list.
 
@@ -123,22 +143,27 @@ list.
 | `spice/` | one SPICE subcircuit per block, with the reason for each size beside the device |
 | `layout/` | the Magic script that draws unit_array and pnp_quad |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `model/` | the real-number model of alstherm_afe and its conversion testbench |
+| `flow/` | the OpenROAD flow script of the controller, with its design configuration and SDC |
 | `benches/` | ngspice decks of the sign-off benches, their shared includes, the generated starting guesses and the start-up post script |
-| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, and the benches' post scripts |
+| `alstherm/` | gm/ID tables and sizing, the reading and its fit, the starting-guess generator, the benches' post scripts, and the model's parameters from block runs with the resolution and agreement benches |
 | `tests/` | pytest, the controller testbenches, and `faults/` with the planted faults |
-| `doc/` | design review table, design notes, and the picture of the drawn core with its script |
-| `signoff/` | the two configurations, the copied limits and the pending list |
+| `doc/` | datasheet, design review table, design notes, and the picture of the drawn core with its script |
+| `signoff/` | the three configurations, their shared cells and benches, the copied limits and the pending list |
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml` and `signoff/alstherm_dem.toml` |
+| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml`, `signoff/alstherm_crossed.toml` and `signoff/alstherm_dem.toml` |
 | `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
 | `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
 | `make plot` | `doc/core_layout.png` from the GDS |
+| `make datasheet` | the datasheet's table, worked example and plots from the sign-off run in `build/signoff` (`RUN=folder` for another) |
 | `make fit` | A, B and α from the error bench at typical, written to `alstherm/data/fit_typical.json` |
 | `make guesses` | the benches' starting guesses of the bias and core at each corner, written to `benches/guesses.inc` |
 | `make gmid` | the gm/ID tables of nfet_01v8 and pfet_01v8 from the kit's models |
-| `make rotation-study` | the rotation-order study of the design review's finding R2 |
+| `make rotation-study` | the rotation-order studies of the design review's findings R2 and C9, the behavioural loop and the model with the ratio bench's unit currents from 0 to 80 °C, in build/rotation (`JOBS=4` processes by default, about 10 minutes with 2) |
+| `make logic` | the logic bench, the controller around the real-number model in Icarus, in build/logic |
+| `make flow` | the stock OpenROAD flow on the controller, routed on sky130hd, in build/flow |
 | `make cpu` | CPU time of the whole-circuit conversion at typical |
