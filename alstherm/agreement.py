@@ -1,8 +1,6 @@
 """Model against transistors: a 96-cycle conversion of each at the corner and temperature, read from count and residue."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -58,11 +56,11 @@ def model_conversion_reading(folder, fit):
 def main():
     try:
         corner = model_params.corner_from_environment()
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = model_params.run_folder()
         fit = reading.load_fit()
         transistors = transistor_conversion(corner, folder / "transistors", fit)
         model = model_conversion_reading(folder / "model", fit)
-    except (OSError, KeyError, RuntimeError, ValueError) as error:
+    except (OSError, RuntimeError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 

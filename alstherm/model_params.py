@@ -752,6 +752,25 @@ def read_parameters(path):
     return parameters
 
 
+def model_emitters(parameters):
+    """e1 and e5 with each unit on the small PNP, shape (6, points), in the model's order of operations."""
+    thermal = BOLTZMANN * (parameters["temperature_c"] + KELVIN) / CHARGE
+    bias = (parameters["bias_dvbe_v"] + parameters["bias_offset_v"]) / parameters["rb_ohm"] * \
+        (parameters["beta_bias"] + 1.0) / parameters["beta_bias"]
+    units = [parameters["mirror_ratio"] * (1.0 + parameters[f"unit_error{unit}"]) * bias for unit in range(PHASES)]
+    slope = parameters["emission"] * thermal
+    e1, e5 = [], []
+    for selected in range(PHASES):
+        large = 0.0
+        for unit in range(PHASES):
+            if unit != selected:
+                large = large + units[unit]
+        beta_q1, beta_q5 = parameters["beta_q1"], parameters["beta_q5"]
+        e1.append(slope * np.log(units[selected] * beta_q1 / (beta_q1 + 1.0) / parameters["is_q1_a"]))
+        e5.append(slope * np.log(large * beta_q5 / (beta_q5 + 1.0) / parameters["is_q5_a"]))
+    return np.array(e1), np.array(e5)
+
+
 def make_parameters_file(folder, temp=None, environ=None):
     """The parameters file of the corner in the SIGNOFF_* environment, at temp (default: the corner's)."""
     corner = corner_from_environment(environ)
@@ -763,12 +782,19 @@ def make_parameters_file(folder, temp=None, environ=None):
     return path, parameters, report
 
 
+def run_folder(environ=None):
+    """The command bench's own folder, which signoff names in SIGNOFF_DIR."""
+    environ = os.environ if environ is None else environ
+    folder = Path(environ.get("SIGNOFF_DIR", ""))
+    if not environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BlockRunError("SIGNOFF_DIR is not a folder: run this inside a signoff command bench")
+    return folder
+
+
 def main():
     """The parameters file alone, in the command bench's own folder, with the block runs' main figures."""
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-            raise BlockRunError("SIGNOFF_DIR is not a folder: run this inside a signoff command bench")
+        folder = run_folder()
         path, parameters, report = make_parameters_file(folder)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model_params: {error}", file=sys.stderr)

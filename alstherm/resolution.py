@@ -1,8 +1,6 @@
 """Resolution of a 4092-cycle reading: the model with its parameters and noise from block runs at the corner."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -35,9 +33,7 @@ def resolution(fit, parameters, exact, noisy):
 
 def main():
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-            raise model_params.BlockRunError("SIGNOFF_DIR is not a folder: run this inside a signoff command bench")
+        folder = model_params.run_folder()
         fit = reading.load_fit()
         path, parameters, report = model_params.make_parameters_file(folder)
         image = model_conversion.compile_bench(folder)

@@ -145,25 +145,6 @@ def study_points(grid, temperatures, samples):
 
 # mirror of the model's charge balance, noise off
 
-def emitter_tables(parameters):
-    """e1 and e5 with each unit on the small PNP, shape (6, points), in the model's order of operations."""
-    thermal = model_params.BOLTZMANN * (parameters["temperature_c"] + model_params.KELVIN) / model_params.CHARGE
-    bias = (parameters["bias_dvbe_v"] + parameters["bias_offset_v"]) / parameters["rb_ohm"] * \
-        (parameters["beta_bias"] + 1.0) / parameters["beta_bias"]
-    units = [parameters["mirror_ratio"] * (1.0 + parameters[f"unit_error{unit}"]) * bias for unit in range(UNITS)]
-    slope = parameters["emission"] * thermal
-    e1, e5 = [], []
-    for selected in range(UNITS):
-        large = 0.0
-        for unit in range(UNITS):
-            if unit != selected:
-                large = large + units[unit]
-        beta_q1, beta_q5 = parameters["beta_q1"], parameters["beta_q5"]
-        e1.append(slope * np.log(units[selected] * beta_q1 / (beta_q1 + 1.0) / parameters["is_q1_a"]))
-        e5.append(slope * np.log(large * beta_q5 / (beta_q5 + 1.0) / parameters["is_q5_a"]))
-    return np.array(e1), np.array(e5)
-
-
 def fixed_units(order, cycles):
     if order not in ("shuffled", "barrel"):
         raise StudyError(f"{order} is not an order that ignores dv")
@@ -177,7 +158,7 @@ def mirror(parameters, order, rotations=ROTATIONS):
     C_int with unit 0 on e1. dem_mode steps the pointer after each dVBE transfer.
     """
     cycles = UNITS * rotations
-    e1, e5 = emitter_tables(parameters)
+    e1, e5 = model_params.model_emitters(parameters)
     points = e1.shape[1]
     cdv, cbe, cint = parameters["cdv_f"], parameters["cbe_f"], parameters["cint_f"]
     gain, offset = parameters["ota_gain"], parameters["comparator_offset_v"]
@@ -251,7 +232,7 @@ def temperature_reading(fit, mu):
 
 def mu_of_nodes(parameters):
     """mu of the emitters averaged over the six phases, as the error bench takes it."""
-    e1, e5 = emitter_tables(parameters)
+    e1, e5 = model_params.model_emitters(parameters)
     return reading.mu_from_nodes(e5.mean(axis=0), (e5 - e1).mean(axis=0),
                                  alpha=parameters["cdv_f"] / parameters["cbe_f"])
 

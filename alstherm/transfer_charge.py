@@ -173,18 +173,8 @@ def transfers(waves, capacitance, gain, emitters):
 
 def model_emitters(parameters):
     """(e1, e5) of the model with each unit on e1, from its bias and core parameters."""
-    thermal = model_params.thermal_voltage(parameters["temperature_c"])
-    bias = (parameters["bias_dvbe_v"] + parameters["bias_offset_v"]) / parameters["rb_ohm"] * \
-        (parameters["beta_bias"] + 1) / parameters["beta_bias"]
-    currents = [parameters["mirror_ratio"] * (1 + parameters[f"unit_error{k}"]) * bias
-                for k in range(model_params.PHASES)]
-
-    def base_emitter(current, beta, saturation):
-        return parameters["emission"] * thermal * np.log(current * beta / (beta + 1) / saturation)
-
-    return [(float(base_emitter(currents[k], parameters["beta_q1"], parameters["is_q1_a"])),
-             float(base_emitter(sum(currents) - currents[k], parameters["beta_q5"], parameters["is_q5_a"])))
-            for k in range(model_params.PHASES)]
+    e1, e5 = model_params.model_emitters(parameters)
+    return [(float(first), float(fifth)) for first, fifth in zip(e1, e5)]
 
 
 def fit_charges(measured):
