@@ -270,7 +270,9 @@ Whole-circuit conversion
 
 The 96-cycle conversion of the whole circuit, with the controller in d_cosim and the extracted core, gave these
 figures in the sign-off run of ``bash .ci/run`` on a clean clone of commit e6da0e2, equal to those of the run on
-commit b714c4d. The conversion error compares
+commit b714c4d. These figures predate the vcm filter and the shuffled order. The clean-clone run of commit
+018112f, which has both, gave −0.154 °C at tt, −0.224 °C at slow_cold, −0.237 °C at fast_hot, supply
+shifts of 0.023 to 0.089 °C and the same supply currents to 0.01 µA (README, Results). The conversion error compares
 the reading from the count and the residue with the reading of the mean node voltages that the capacitors
 sampled, and the supply shift comes from the supply bench's two 24-cycle conversions at 25 °C.
 

@@ -113,7 +113,9 @@ typical and 25 °C, which prints a progress line every 24 cycles and then the co
 
     make conversion
 
-It takes about 3.5 minutes (192 s of CPU in `make cpu` on an idle machine). Then run the tests, pytest and the
+It took about 3.5 minutes (192 s of CPU in `make cpu` on an idle machine, commit b714c4d). `make cpu` was not
+rerun after the vcm filter; a timed `signoff sim` of the same bench gave 170 s of CPU on a loaded machine
+(commit b5a76f4). Then run the tests, pytest and the
 whole sign-off of both configurations:
 
     bash .ci/run
