@@ -70,8 +70,8 @@ fit: layout
 	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 0 --out build/fit
 	$(PYTHON) -m alstherm.fit build/fit/spec/error/tt/error_nodes.txt
 
-# starting guesses of the bias and core at each corner, from power-up transients, committed with this
-# target as their generator
+# starting guesses of the bias and core, and of the modulator, at each corner, from power-up transients,
+# committed with this target as their generator
 guesses:
 	$(PYTHON) -m alstherm.guesses -j 3
 

@@ -72,6 +72,25 @@ def drive_lines(vdd, cycles=CYCLES):
     return lines
 
 
+def held_drive_lines(ramp):
+    """The drives at their levels before the conversion's first edge, held: clock and run low, int_rst and
+    unit 0's sel_in high, rising with the supply over ramp. The modulator's starting guesses come from a
+    power-up with these drives, so that they are the states at the block run's first time point.
+    """
+    lines = ["vclk clk_source 0 0", "rclk clk_source clk 1k", "vrun run_source 0 0", "rrun run_source run 1k",
+             f"vrst rst_source 0 pwl(0 0 {ramp} {{vdd}})", "rrst rst_source int_rst 1k"]
+    for unit in range(model_params.PHASES):
+        level = f"pwl(0 0 {ramp} {{vdd}})" if unit == 0 else "0"
+        lines += [f"vsel_in{unit} sel_source{unit} 0 {level}", f"rsel_in{unit} sel_source{unit} sel_in{unit} 1k"]
+    return lines
+
+
+def core_lines():
+    """The core, placed as the bias_core include places it, through ammeters."""
+    return [f"xunits vdd 0 vbp vbpc {' '.join(f'sel{k}' for k in range(model_params.PHASES))} out1 out5 unit_array",
+            "vout1 out1 e1 0", "vout5 out5 e5 0", "xpnp e1 e5 0 pnp_quad"]
+
+
 def first_point_checks():
     """Control lines that stop the run on a wrong supply or a false state of the bias at the transient's start."""
     return f"""let vdd_start = v(vdd)[0]
@@ -92,10 +111,10 @@ end
 def deck(corner, temp, folder, cycles=CYCLES, top=TOP):
     """The bias, core and modulator of the analog top, driven as in a conversion, cycles counted cycles."""
     stop = FIRST_EDGE + (cycles + 1) * PERIOD + 1e-6
-    core = "\n".join([f"xunits vdd 0 vbp vbpc {' '.join(f'sel{k}' for k in range(model_params.PHASES))} out1 out5 unit_array",
-                      "vout1 out1 e1 0", "vout5 out5 e5 0", "xpnp e1 e5 0 pnp_quad"])
+    core = "\n".join(core_lines())
     return model_params.deck_head(f"charge per transfer at {temp} C", corner, folder) + f"""\
 .include {ROOT / 'benches' / 'guesses.inc'}
+.include {ROOT / 'benches' / 'modulator_guesses.inc'}
 vsup vdd 0 {{vdd}}
 
 * core through ammeters, named as in the bias_core include
@@ -108,7 +127,8 @@ vsup vdd 0 {{vdd}}
 {chr(10).join(drive_lines(corner.vdd, cycles))}
 
 .save v(vdd) v(vbp) v(vcm) v(xbias.qe1) v(xbias.qe5) v(xbias.qb5) v(clk) v(dv) v(vint) v(ci) v(g_u) {' '.join(f'v(sel{k})' for k in range(model_params.PHASES))}
-* gmin stepping stays on, as in the integrator run, because the modulator has no starting guesses
+* With the modulator's starting guesses Newton finds the operating point without gmin stepping. Without
+* them ngspice's dynamic gmin stepping took res_xhigh_po out of range at tt and 25 C.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
 
 .control

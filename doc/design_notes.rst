@@ -264,6 +264,13 @@ rebuilt and the core was drawn.
        across the summing node's junctions (Agreement).
      - fb at 0.475 µm kept the conversion error at tt and fast_hot near zero at the cost of this shift. It is
        0.45 µm since the crossed corner ff_rc_high (Crossed corners).
+   * - At tt and 25 °C the transfer-charge block run voided itself, so resolution and agreement had no value
+       there (clean-clone run of commit 018112f).
+     - The modulator had no starting guesses. Newton failed at every point, and on the way ngspice's dynamic gmin
+       stepping took res_xhigh_po (xbias.xrb2) out of range and printed an error before true gmin stepping
+       converged.
+     - Starting guesses for the modulator's nodes from power-up transients, with which Newton converges at
+       once (Agreement).
 
 Whole-circuit conversion
 ------------------------
@@ -1023,10 +1030,20 @@ slow_cold and 0.0495 °C at fast_hot. At tt and 25 °C the block run voided itse
 has no starting guesses, and on the way to its operating point ngspice's dynamic gmin stepping took res_xhigh_po
 (xbias.xrb2) out of range and printed an error before true gmin stepping converged. With ``gminsteps=10`` in
 that deck (spice3 gmin stepping, then source stepping) the run of commit 2f0d72d had values at every point, but
-the operating point moved and agreement_c read −0.33 to −0.43 °C at six points, so the change was reverted. Both
-rows and the capacitor fault, which signoff counts as uncaught while the clean row has no value, stay on the
-pending list. Starting guesses for the modulator's nodes, taken like the bias's from a power-up transient, are
-the next step.
+the operating point moved and agreement_c read −0.33 to −0.43 °C at six points, so the change was reverted.
+
+The block run now has starting guesses for the modulator's nodes as well (``benches/modulator_guesses.inc``,
+written by ``make guesses``): the analog top powers up for 1 ms from 0 V with the drives held as they are
+before a conversion's first edge (clock and run low, int_rst and unit 0's sel_in high), at 0 to 70 °C in 10 °C
+steps at each corner, and each of the 90 nodes outside the bias and core takes a quadratic in temperature
+(worst residual 2.4, 4.2 and 1.7 mV at tt, slow_cold and fast_hot). With them Newton finds the operating point
+at once, with no gmin stepping. At tt and 25 °C a hand run of the block deck of the clean-clone run of 018112f
+with these guesses gave the same waveforms as the run that had voided itself, to 0.1 µV on vint − ci in every
+cycle, so the operating point that true gmin stepping found was the same one. ``signoff sim
+signoff/alstherm_dem.toml resolution --corner tt`` then read 0.0709 °C, and the agreement bench read −0.0004,
+−0.0024 and −0.0074 °C at tt, −0.0012, −0.0109 and −0.0428 °C at slow_cold and 0.0002, −0.0029 and −0.0020 °C at
+fast_hot, at 0, 25 and 70 °C (``signoff sim`` runs of each corner on the working tree of commit cd70789 with this
+change, before it was committed). The other eight points moved by at most 0.002 °C from the run of 018112f.
 
 Top-plate switches
 ------------------
