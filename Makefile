@@ -13,7 +13,7 @@ LAYOUT := build/layout/unit_array.gds build/layout/pnp_quad.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN ?= build/signoff
 
-.PHONY: all rtl layout plot datasheet test pytest signoff conversion fit guesses gmid rotation-study logic flow cpu clean
+.PHONY: all rtl layout plot datasheet test test-pytest test-core test-crossed test-front-end pytest signoff conversion fit guesses gmid rotation-study logic flow cpu clean
 
 all: rtl layout $(GMID)
 
@@ -46,10 +46,22 @@ gmid:
 	$(PYTHON) -m alstherm.gmid
 
 # the README's test command: unit tests, then the whole sign-off
+# pytest and the three sign-off runs side by side, once the controller and the core's layout are built; make -O
+# prints each one's output whole when it ends, so the front end's run, the longest, ends the log with its verdict
 test: rtl layout $(GMID)
+	$(MAKE) --no-print-directory -j4 -O test-pytest test-core test-crossed test-front-end
+
+# the parts of make test, which builds what they need first
+test-pytest:
 	$(PYTHON) -m pytest -q tests
+
+test-core:
 	$(SIGNOFF) run $(CORE_CONFIG)
+
+test-crossed:
 	$(SIGNOFF) run $(CROSSED_CONFIG)
+
+test-front-end:
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl

@@ -1,5 +1,6 @@
 """Model against transistors: a 96-cycle conversion of each at the corner and temperature, read from count and residue."""
 
+import concurrent.futures
 import sys
 
 import numpy as np
@@ -58,8 +59,12 @@ def main():
         corner = model_params.corner_from_environment()
         folder = model_params.run_folder()
         fit = reading.load_fit()
-        transistors = transistor_conversion(corner, folder / "transistors", fit)
-        model = model_conversion_reading(folder / "model", fit)
+        # The model's block runs (about 110 s in the clean-clone run of 30eb52c) do not wait for the whole
+        # circuit: two single-threaded runs side by side, so that an item takes about as long as its whole circuit.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            transistor_run = pool.submit(transistor_conversion, corner, folder / "transistors", fit)
+            model_run = pool.submit(model_conversion_reading, folder / "model", fit)
+            transistors, model = transistor_run.result(), model_run.result()
     except (OSError, RuntimeError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

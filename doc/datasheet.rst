@@ -286,10 +286,6 @@ part. A part with no trim reads with ΔX = 0. ``alstherm/reading.py`` holds this
 The tables below are written by ``make datasheet`` from a sign-off run. They take one conversion of the run
 through every step.
 
-These generated files are not in the tree yet: no sign-off run has had a figure on every row (resolution
-and agreement have none at tt and 25 °C), so ``make datasheet`` has not been run, and the two includes of
-this page are missing until it is.
-
 .. include:: datasheet_example.rst
 
 Performance

@@ -1116,3 +1116,35 @@ The first cut's time went into the edges, not into the 50 ns cap. A hand run of 
 time points per µs on average, with 100 to 220 points around each of the ten or so events of a cycle and only 20
 per µs between them, and 2130 equations of which each load takes about 3 ms. The cost per cycle is therefore
 set by the number of events, the BSIM4 devices and trtol = 1, which XSPICE imposes.
+
+Duration of CI
+--------------
+
+CI is to take at most 30 minutes on 8 cores. The clean-clone run of commit 30eb52c, the first in which every row
+had its figures, took 38 minutes (user time 200 minutes): pytest 3.6 minutes, the core 1, the crossed corners 4,
+the front end's rows 27 and its faults 2.6, one after the other. Of the front end's 27 minutes the nine items of
+the agreement bench took about 700 s each: the whole circuit at reltol 1e-4 (584 s) and then the model's block
+runs (110 s). Signoff starts them after the rows listed before them, with eight at a time, so the ninth started at
+949 s, when the first had ended, and ended the check at 1622 s with most cores idle. The attempts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Attempt
+     - What changed and the figure it gave
+     - Run
+   * - 1. ``option bypass=1`` in the agreement's whole circuit
+     - 471 s of CPU against 608 s at tt and 25 °C, but the residue moved from 9.586 to 12.265 mV and the reading
+       by −0.080 °C. Not adopted.
+     - hand runs of the composed deck of the clean-clone run of 30eb52c, two at a time,
+       ``/usr/bin/time ngspice -b``
+   * - 2. reltol 3e-4 in the agreement's whole circuit
+     - 424 s and 408 s of CPU at tt, 25 °C and slow_cold, 70 °C, 30 % less than at 1e-4, with the reading
+       moved by −0.008 and −0.041 °C, which would double the worst agreement figure (−0.043 °C). Not adopted:
+       the bench keeps the precision that attempt 2 of the Agreement section bought.
+     - the same hand runs
+   * - 3. pytest and the three sign-off runs side by side in ``make test`` (make -j4 -O), and each agreement item
+       runs the model's block runs beside its whole circuit
+     - see below
+     - clean-clone run of ``.ci/run``

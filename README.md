@@ -68,12 +68,12 @@ busy is dropped, even if it is still high when the conversion ends.
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit 018112f (8 cores,
-2026-12-20, 29 minutes): SIGNOFF PASS for the drawn core and for the crossed corners, and for the front end every
-row met except where the modulator's transfer-charge block run voided itself at tt and 25 °C (see `signoff/pending`
-and the design notes, Agreement). unit_array and pnp_quad are drawn and every transistor bench simulates their
-extracted netlist, with the capacitance of their wiring. Every other block is a schematic. Resolution and
-agreement come from the real-number model with its parameters from block runs at the same corner.
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit 30eb52c (8 cores,
+2026-12-21, 38 minutes): SIGNOFF PASS for the drawn core, for the crossed corners and for the front end, with both
+planted faults of each caught. The datasheet (`doc/datasheet.rst`) gives every row at each corner from the same
+run. unit_array and pnp_quad are drawn and every transistor bench simulates their extracted netlist, with the
+capacitance of their wiring. Every other block is a schematic. Resolution and agreement come from the
+real-number model with its parameters from block runs at the same corner.
 
 | Row | Limit | Measured | Where |
 |---|---|---|---|
@@ -89,16 +89,16 @@ agreement come from the real-number model with its parameters from block runs at
 | Supply current at the other corners (project row) | at most 8 µA | 4.21 µA (slow_cold), 7.64 µA (fast_hot, 1.98 V, 70 °C) | 96-cycle conversions |
 | 96-cycle conversion against its own node voltages | ±0.3 °C | −0.154 °C at tt, −0.237 to −0.154 °C over every corner | no mismatch |
 | The same with mismatch (project row) | ±0.3 °C | −0.175 to 0.032 °C | tt, 3 samples |
-| Resolution of a 4092-cycle reading from the count, model, noise estimated from .noise | at most 0.1 °C rms | 0.0867 °C (slow_cold), 0.0495 °C (fast_hot); no value at tt | 60 seeds |
-| Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.043 to 0.0002 °C; no value at tt, 25 °C | every corner at 0, 25 and 70 °C |
+| Resolution of a 4092-cycle reading from the count, model, noise estimated from .noise | at most 0.1 °C rms | 0.0709 °C (tt), 0.0867 °C (slow_cold), 0.0494 °C (fast_hot) | 60 seeds |
+| Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.043 to 0.0002 °C | every corner at 0, 25 and 70 °C |
 | Logic bench failures and unknown outputs | 0 | 0 | controller and model in Icarus, both orders and dem_mode |
 | Controller's worst setup and hold slack, routed | at least 0 ns | 5.941 ns and 0.102 ns | slow and fast Liberty, 5 % derates |
 | Controller's routing DRC and antenna violations | 0 | 0 | the same flow run |
 | Crossed corners (project rows, `signoff/alstherm_crossed.toml`) | the same limits | every row met | ss with low res and cap at 1.62 V, ff with high res and cap at 1.98 V |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
 
-Both planted faults of the front end were run. fault_pointer_skip was caught by the logic bench.
-fault_capacitor_prefix is listed as uncaught by signoff because the resolution row has no value at tt without it.
+Both planted faults of the front end were run and caught. fault_pointer_skip was caught by the logic bench, and
+under fault_capacitor_prefix the model's resolution read 0.738, 0.452 and 1.747 °C at tt, slow_cold and fast_hot.
 
 The corners are tt (1.8 V, 25 °C), slow_cold (ss, 1.62 V, 0 °C, high res and cap) and fast_hot (ff, 1.98 V,
 70 °C, low res and cap), and the project adds ss_rc_low (ss, 1.62 V, 0 °C, low res and cap) and ff_rc_high (ff,
@@ -121,8 +121,10 @@ whole sign-off of both configurations:
     bash .ci/run
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
-layout of the core, and calls `make test`. It took 29 minutes on 8 cores (commit 018112f), most of it in the nine
-whole-circuit runs of the agreement bench.
+layout of the core, and calls `make test`, which runs pytest and the three sign-off runs side by side and prints
+each one's output when it ends. Run one after the other, they took 38 minutes on 8 cores (commit 30eb52c), most of
+it in the nine whole-circuit runs of the agreement bench, against the 30 minutes that CI is allowed (listed in
+`signoff/pending`, attempts in the design notes).
 
 ## Sign-off
 
