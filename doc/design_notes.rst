@@ -650,6 +650,11 @@ one thread. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` 
 from 141 violations and took 6.5 minutes of a 9.8-minute flow, with the same verdict (setup 6.001 ns, hold
 0.098 ns, no violation).
 
+Once ``make test`` ran its four parts under ``make -j4 -O``, the flow stopped in the clean-clone run of commit
+b3ff5f5 with "No rule to make target ... 2_1_floorplan.sdc": the flow's make inherited MAKEFLAGS, with the
+jobserver of the make above it, and the flow's makefile is not safe in parallel. ``flow/run_flow.py`` now starts
+the flow's make without make's variables (MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES).
+
 Real-number model
 -----------------
 
@@ -1146,5 +1151,7 @@ runs (110 s). Signoff starts them after the rows listed before them, with eight 
      - the same hand runs
    * - 3. pytest and the three sign-off runs side by side in ``make test`` (make -j4 -O), and each agreement item
        runs the model's block runs beside its whole circuit
-     - see below
-     - clean-clone run of ``.ci/run``
+     - 29 minutes 49 s (user time 187 minutes), but the flow stopped at once (OpenROAD flow), so its 8 minutes on
+       one core are not in the figure. The other runs slowed each other: pytest took 6.5 minutes and the crossed
+       corners 8, and the front end's agreement items started 8 minutes after its run began, against 4.4 alone.
+     - clean-clone run of ``.ci/run`` on commit b3ff5f5

@@ -77,7 +77,8 @@ each one, the fix that the design carries, and the test or run that now covers i
        limit at every corner.
      - fault_capacitor_prefix on the resolution row, run by signoff in CI. On a scratch copy of commit 053277e
        with the patch, with the vcm filter and the model's leftover charge, the faulted model read 0.776, 0.462
-       and 1.919 °C at tt, slow_cold and fast_hot (design notes, Real-number model and Agreement).
+       and 1.919 °C at tt, slow_cold and fast_hot (design notes, Real-number model and Agreement). In the
+       clean-clone run of commit 30eb52c signoff caught it, with 0.738, 0.452 and 1.747 °C.
    * - R9
      - The error budget left out PNP and MIM mismatch, so the plain sum became 1.19 °C.
      - moderate

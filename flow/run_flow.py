@@ -71,6 +71,16 @@ def figures(work):
             "violations": int(drc + antenna)}
 
 
+# make's own variables, which a make that runs this script passes down (make test runs with -j4 -O): the
+# flow's makefile is not safe under a parallel jobserver, so its make starts clean of them
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment(environ):
+    """The environment of the flow's make: this script's, less the variables of a make above it."""
+    return {name: value for name, value in environ.items() if name not in MAKE_VARIABLES}
+
+
 def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -84,7 +94,7 @@ def run_flow(work):
     # The flow's own lvs target fails as installed, so only finish is made.
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={work / 'config.mk'}", f"WORK_HOME={work}", "finish"]
     with open(work / "flow.log", "w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=flow_environment(os.environ))
     if done.returncode != 0:
         tail = (work / "flow.log").read_text().splitlines()[-20:]
         raise FlowError("the flow stopped with exit status {}:\n{}".format(done.returncode, "\n".join(tail)))

@@ -100,3 +100,9 @@ def test_flow_without_its_home_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     with pytest.raises(run_flow.FlowError, match="FLOW_HOME"):
         run_flow.run_flow(tmp_path / "work")
+
+
+def test_flow_make_does_not_inherit_a_parallel_make():
+    environ = {"PATH": "/usr/bin", "FLOW_HOME": "/opt/flow", "MAKEFLAGS": " -j4 -Orecurse --jobserver-auth=fifo:/tmp/x",
+               "MFLAGS": "-j4", "MAKELEVEL": "1", "MAKEOVERRIDES": "${-*-command-variables-*-}"}
+    assert run_flow.flow_environment(environ) == {"PATH": "/usr/bin", "FLOW_HOME": "/opt/flow"}
