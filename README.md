@@ -68,9 +68,10 @@ busy is dropped, even if it is still high when the conversion ends.
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit 30eb52c (8 cores,
-2026-12-21, 38 minutes): SIGNOFF PASS for the drawn core, for the crossed corners and for the front end, with both
-planted faults of each caught. The datasheet (`doc/datasheet.rst`) gives every row at each corner from the same
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit b92fa84 (8 cores,
+2026-12-21, 34 minutes): SIGNOFF PASS for the drawn core, for the crossed corners and for the front end, with both
+planted faults of each caught. The run of commit 30eb52c, which ran the same circuits and benches one
+configuration after the other, gave the same figures. The datasheet (`doc/datasheet.rst`) gives every row at each corner from the same
 run. unit_array and pnp_quad are drawn and every transistor bench simulates their extracted netlist, with the
 capacitance of their wiring. Every other block is a schematic. Resolution and agreement come from the
 real-number model with its parameters from block runs at the same corner.
@@ -122,9 +123,10 @@ whole sign-off of both configurations:
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
 layout of the core, and calls `make test`, which runs pytest and the three sign-off runs side by side and prints
-each one's output when it ends. Run one after the other, they took 38 minutes on 8 cores (commit 30eb52c), most of
-it in the nine whole-circuit runs of the agreement bench, against the 30 minutes that CI is allowed (listed in
-`signoff/pending`, attempts in the design notes).
+each one's output when it ends. It took 34 minutes on 8 cores (commit b92fa84), and 38 minutes with the runs one
+after the other (commit 30eb52c), most of it in the nine whole-circuit runs of the agreement bench. That is more
+than the 30 minutes CI is allowed: the miss is listed in `signoff/pending`, with its attempts in the design notes
+(Duration of CI).
 
 ## Sign-off
 
