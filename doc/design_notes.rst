@@ -1160,10 +1160,14 @@ runs (110 s). Signoff starts them after the rows listed before them, with eight 
        minutes and the crossed corners 8.4. The front end's agreement items started 8.6 minutes after the
        run began and took 11 to 12 minutes each, the ninth from 20 to 31 minutes, beside the flow (10 minutes).
      - clean-clone run of ``.ci/run`` on commit b92fa84
+   * - The same, again
+     - 32 minutes 49 s (user time 213 minutes), SIGNOFF PASS on all three configurations, every figure as in
+       the run of b92fa84.
+     - clean-clone run of ``.ci/run`` on commit 19497b5
 
 The agreement bench alone holds about 90 minutes of CPU, nine whole circuits at reltol 1e-4 of about 10
 minutes each, and signoff runs eight items at a time, so its ninth item starts only when one of the first eight
 has ended: two whole circuits one after the other, about 20 minutes, after the rows before it and before the
 faults. With the other runs beside it the front end's run takes 30 to 34 minutes. Of the attempts only reltol 3e-4
 would bring CI under 30 minutes, and it would double the agreement bench's worst figure from its own
-integration error. CI's duration stays on the pending list at 34 minutes.
+integration error. CI's duration stays on the pending list at 33 to 34 minutes.

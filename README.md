@@ -123,10 +123,10 @@ whole sign-off of both configurations:
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
 layout of the core, and calls `make test`, which runs pytest and the three sign-off runs side by side and prints
-each one's output when it ends. It took 34 minutes on 8 cores (commit b92fa84), and 38 minutes with the runs one
-after the other (commit 30eb52c), most of it in the nine whole-circuit runs of the agreement bench. That is more
-than the 30 minutes CI is allowed: the miss is listed in `signoff/pending`, with its attempts in the design notes
-(Duration of CI).
+each one's output when it ends. It took 33 and 34 minutes on 8 cores (commits 19497b5 and b92fa84), and 38
+minutes with the runs one after the other (commit 30eb52c), most of it in the nine whole-circuit runs of the
+agreement bench. That is more than the 30 minutes CI is allowed: the miss is listed in `signoff/pending`, with
+its attempts in the design notes (Duration of CI).
 
 ## Sign-off
 
