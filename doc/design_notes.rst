@@ -264,13 +264,22 @@ rebuilt and the core was drawn.
        across the summing node's junctions (Agreement).
      - fb at 0.475 µm kept the conversion error at tt and fast_hot near zero at the cost of this shift. It is
        0.45 µm since the crossed corner ff_rc_high (Crossed corners).
+   * - At tt and 25 °C the transfer-charge block run voided itself, so resolution and agreement had no value
+       there (clean-clone run of commit 018112f).
+     - The modulator had no starting guesses. Newton failed at every point, and on the way ngspice's dynamic gmin
+       stepping took res_xhigh_po (xbias.xrb2) out of range and printed an error before true gmin stepping
+       converged.
+     - Starting guesses for the modulator's nodes from power-up transients, with which Newton converges at
+       once (Agreement).
 
 Whole-circuit conversion
 ------------------------
 
 The 96-cycle conversion of the whole circuit, with the controller in d_cosim and the extracted core, gave these
 figures in the sign-off run of ``bash .ci/run`` on a clean clone of commit e6da0e2, equal to those of the run on
-commit b714c4d. The conversion error compares
+commit b714c4d. These figures predate the vcm filter and the shuffled order. The clean-clone run of commit
+018112f, which has both, gave −0.154 °C at tt, −0.224 °C at slow_cold, −0.237 °C at fast_hot, supply
+shifts of 0.023 to 0.089 °C and the same supply currents to 0.01 µA (README, Results). The conversion error compares
 the reading from the count and the residue with the reading of the mean node voltages that the capacitors
 sampled, and the supply shift comes from the supply bench's two 24-cycle conversions at 25 °C.
 
@@ -640,6 +649,11 @@ The figures come from ``signoff sim signoff/alstherm_dem.toml flow`` on commit 2
 one thread. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %, detailed routing started
 from 141 violations and took 6.5 minutes of a 9.8-minute flow, with the same verdict (setup 6.001 ns, hold
 0.098 ns, no violation).
+
+Once ``make test`` ran its four parts under ``make -j4 -O``, the flow stopped in the clean-clone run of commit
+b3ff5f5 with "No rule to make target ... 2_1_floorplan.sdc": the flow's make inherited MAKEFLAGS, with the
+jobserver of the make above it, and the flow's makefile is not safe in parallel. ``flow/run_flow.py`` now starts
+the flow's make without make's variables (MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES).
 
 Real-number model
 -----------------
@@ -1021,10 +1035,20 @@ slow_cold and 0.0495 °C at fast_hot. At tt and 25 °C the block run voided itse
 has no starting guesses, and on the way to its operating point ngspice's dynamic gmin stepping took res_xhigh_po
 (xbias.xrb2) out of range and printed an error before true gmin stepping converged. With ``gminsteps=10`` in
 that deck (spice3 gmin stepping, then source stepping) the run of commit 2f0d72d had values at every point, but
-the operating point moved and agreement_c read −0.33 to −0.43 °C at six points, so the change was reverted. Both
-rows and the capacitor fault, which signoff counts as uncaught while the clean row has no value, stay on the
-pending list. Starting guesses for the modulator's nodes, taken like the bias's from a power-up transient, are
-the next step.
+the operating point moved and agreement_c read −0.33 to −0.43 °C at six points, so the change was reverted.
+
+The block run now has starting guesses for the modulator's nodes as well (``benches/modulator_guesses.inc``,
+written by ``make guesses``): the analog top powers up for 1 ms from 0 V with the drives held as they are
+before a conversion's first edge (clock and run low, int_rst and unit 0's sel_in high), at 0 to 70 °C in 10 °C
+steps at each corner, and each of the 90 nodes outside the bias and core takes a quadratic in temperature
+(worst residual 2.4, 4.2 and 1.7 mV at tt, slow_cold and fast_hot). With them Newton finds the operating point
+at once, with no gmin stepping. At tt and 25 °C a hand run of the block deck of the clean-clone run of 018112f
+with these guesses gave the same waveforms as the run that had voided itself, to 0.1 µV on vint − ci in every
+cycle, so the operating point that true gmin stepping found was the same one. ``signoff sim
+signoff/alstherm_dem.toml resolution --corner tt`` then read 0.0709 °C, and the agreement bench read −0.0004,
+−0.0024 and −0.0074 °C at tt, −0.0012, −0.0109 and −0.0428 °C at slow_cold and 0.0002, −0.0029 and −0.0020 °C at
+fast_hot, at 0, 25 and 70 °C (``signoff sim`` runs of each corner on the working tree of commit cd70789 with this
+change, before it was committed). The other eight points moved by at most 0.002 °C from the run of 018112f.
 
 Top-plate switches
 ------------------
@@ -1097,3 +1121,53 @@ The first cut's time went into the edges, not into the 50 ns cap. A hand run of 
 time points per µs on average, with 100 to 220 points around each of the ten or so events of a cycle and only 20
 per µs between them, and 2130 equations of which each load takes about 3 ms. The cost per cycle is therefore
 set by the number of events, the BSIM4 devices and trtol = 1, which XSPICE imposes.
+
+Duration of CI
+--------------
+
+CI is to take at most 30 minutes on 8 cores. The clean-clone run of commit 30eb52c, the first in which every row
+had its figures, took 38 minutes (user time 200 minutes): pytest 3.6 minutes, the core 1, the crossed corners 4,
+the front end's rows 27 and its faults 2.6, one after the other. Of the front end's 27 minutes the nine items of
+the agreement bench took about 700 s each: the whole circuit at reltol 1e-4 (584 s) and then the model's block
+runs (110 s). Signoff starts them after the rows listed before them, with eight at a time, so the ninth started at
+949 s, when the first had ended, and ended the check at 1622 s with most cores idle. The attempts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Attempt
+     - What changed and the figure it gave
+     - Run
+   * - 1. ``option bypass=1`` in the agreement's whole circuit
+     - 471 s of CPU against 608 s at tt and 25 °C, but the residue moved from 9.586 to 12.265 mV and the reading
+       by −0.080 °C. Not adopted.
+     - hand runs of the composed deck of the clean-clone run of 30eb52c, two at a time,
+       ``/usr/bin/time ngspice -b``
+   * - 2. reltol 3e-4 in the agreement's whole circuit
+     - 424 s and 408 s of CPU at tt, 25 °C and slow_cold, 70 °C, 30 % less than at 1e-4, with the reading
+       moved by −0.008 and −0.041 °C, which would double the worst agreement figure (−0.043 °C). Not adopted:
+       the bench keeps the precision that attempt 2 of the Agreement section bought.
+     - the same hand runs
+   * - 3. pytest and the three sign-off runs side by side in ``make test`` (make -j4 -O), and each agreement item
+       runs the model's block runs beside its whole circuit
+     - 29 minutes 49 s (user time 187 minutes), but the flow stopped at once (OpenROAD flow), so its 8 minutes on
+       one core are not in the figure. The other runs slowed each other: pytest took 6.5 minutes and the crossed
+       corners 8, and the front end's agreement items started 8 minutes after its run began, against 4.4 alone.
+     - clean-clone run of ``.ci/run`` on commit b3ff5f5
+   * - 3, with the flow mended
+     - 34 minutes 15 s (user time 210 minutes), SIGNOFF PASS on all three configurations. pytest took 6.7
+       minutes and the crossed corners 8.4. The front end's agreement items started 8.6 minutes after the
+       run began and took 11 to 12 minutes each, the ninth from 20 to 31 minutes, beside the flow (10 minutes).
+     - clean-clone run of ``.ci/run`` on commit b92fa84
+   * - The same, again
+     - 32 minutes 49 s (user time 213 minutes), SIGNOFF PASS on all three configurations, every figure as in
+       the run of b92fa84.
+     - clean-clone run of ``.ci/run`` on commit 19497b5
+
+The agreement bench alone holds about 90 minutes of CPU, nine whole circuits at reltol 1e-4 of about 10
+minutes each, and signoff runs eight items at a time, so its ninth item starts only when one of the first eight
+has ended: two whole circuits one after the other, about 20 minutes, after the rows before it and before the
+faults. With the other runs beside it the front end's run takes 30 to 34 minutes. Of the attempts only reltol 3e-4
+would bring CI under 30 minutes, and it would double the agreement bench's worst figure from its own
+integration error. CI's duration stays on the pending list at 33 to 34 minutes.
