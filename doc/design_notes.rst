@@ -1169,5 +1169,8 @@ The agreement bench alone holds about 90 minutes of CPU, nine whole circuits at 
 minutes each, and signoff runs eight items at a time, so its ninth item starts only when one of the first eight
 has ended: two whole circuits one after the other, about 20 minutes, after the rows before it and before the
 faults. With the other runs beside it the front end's run takes 30 to 34 minutes. Of the attempts only reltol 3e-4
-would bring CI under 30 minutes, and it would double the agreement bench's worst figure from its own
-integration error. CI's duration stays on the pending list at 33 to 34 minutes.
+may bring CI under 30 minutes: its 30 % less CPU in the two hand runs would shorten those two whole circuits by
+about 6 minutes, an estimate that no CI run has tested, and it would double the agreement bench's worst figure
+from its own integration error. CI's duration stays on the pending list at 33 to 34 minutes. The clean-clone run
+of commit 5a8a79e, which changed documents only, took 38 minutes with every figure unchanged, on a machine that
+spent 234 user-minutes on the same work against 187 to 213 in the runs above.
