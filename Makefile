@@ -45,9 +45,9 @@ $(GMID):
 gmid:
 	$(PYTHON) -m alstherm.gmid
 
-# the README's test command: unit tests, then the whole sign-off
-# pytest and the three sign-off runs side by side, once the controller and the core's layout are built; make -O
-# prints each one's output whole when it ends, so the front end's run, the longest, ends the log with its verdict
+# the README's test command: pytest and the three sign-off runs side by side, once the controller and the core's
+# layout are built; make -O prints each one's output whole when it ends, so the front end's run, the longest, ends
+# the log with its verdict
 test: rtl layout $(GMID)
 	$(MAKE) --no-print-directory -j4 -O test-pytest test-core test-crossed test-front-end
 
@@ -65,12 +65,11 @@ test-front-end:
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: rtl
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory test-pytest
 
+# the three sign-off runs one after the other
 signoff: rtl layout
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(CROSSED_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) --no-print-directory -j1 test-core test-crossed test-front-end
 
 # main job: a 96-cycle conversion of the whole circuit at typical, 25 C, with a progress line every 24 cycles
 conversion: rtl layout

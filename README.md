@@ -161,7 +161,7 @@ list.
 
 | Target | What it does |
 |---|---|
-| `make test` | pytest, then `signoff run` on `signoff/alstherm_core.toml`, `signoff/alstherm_crossed.toml` and `signoff/alstherm_dem.toml` |
+| `make test` | pytest and `signoff run` on `signoff/alstherm_core.toml`, `signoff/alstherm_crossed.toml` and `signoff/alstherm_dem.toml`, side by side |
 | `make conversion` | the whole-circuit conversion at typical, with a progress line every 24 cycles |
 | `make layout` | the GDS of unit_array and pnp_quad, in `build/layout` |
 | `make plot` | `doc/core_layout.png` from the GDS |
