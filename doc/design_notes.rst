@@ -1041,8 +1041,10 @@ The block run now has starting guesses for the modulator's nodes as well (``benc
 written by ``make guesses``): the analog top powers up for 1 ms from 0 V with the drives held as they are
 before a conversion's first edge (clock and run low, int_rst and unit 0's sel_in high), at 0 to 70 °C in 10 °C
 steps at each corner, and each of the 90 nodes outside the bias and core takes a quadratic in temperature
-(worst residual 2.4, 4.2 and 1.7 mV at tt, slow_cold and fast_hot). With them Newton finds the operating point
-at once, with no gmin stepping. At tt and 25 °C a hand run of the block deck of the clean-clone run of 018112f
+(worst residual 2.4, 4.2 and 1.7 mV at tt, slow_cold and fast_hot, from ``make guesses`` on the working tree of
+commit cd70789 with this change). With them Newton finds the operating point at once, with no gmin stepping: none
+of the 15 transfer-charge block runs of the clean-clone run of b92fa84 (the nine of the agreement bench, three of
+the resolution bench and three under fault_capacitor_prefix) printed a gmin step. At tt and 25 °C a hand run of the block deck of the clean-clone run of 018112f
 with these guesses gave the same waveforms as the run that had voided itself, to 0.1 µV on vint − ci in every
 cycle, so the operating point that true gmin stepping found was the same one. ``signoff sim
 signoff/alstherm_dem.toml resolution --corner tt`` then read 0.0709 °C, and the agreement bench read −0.0004,
