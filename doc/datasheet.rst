@@ -182,6 +182,9 @@ Operating conditions
    * - Clock edges
      - 10 ns, through 1 kΩ
      - As driven in every testbench
+   * - run, int_rst and sel_in after the rising clock edge
+     - settled within 3 ns
+     - From clk at half supply at the macro's pin. Every testbench drives them 2 to 3 ns after it.
    * - Supply ramp at power-up
      - 10 µs from 0 V
      - As in the start-up row
@@ -195,10 +198,11 @@ Operating conditions
      - none
      - Verified unloaded. Any current drawn from e1 or e5 shifts VBE and so the reading.
 
-The controller's outputs must settle soon after the rising clock edge. phase_gen waits about 10 ns after each
-clock edge before it acts on run, and a run that falls after φ1 has begun would corrupt the residue. In every
-testbench the controller's run, sel_in and int_rst change 2 to 3 ns after clk crosses half supply. The controller reads dv at
-the next rising edge, about 20 µs after the decision, so dv has no timing constraint of note.
+phase_gen's delay from the clock edge to φ1 shrinks at the fast corners, and a run that falls after φ1 has
+begun corrupts the residue. No drive later than 3 ns after the edge was simulated, so any clock skew between
+the controller and the macro must fit inside that limit. The controller's flow budgets its outputs to the same
+3 ns. The controller reads dv at the next rising edge, about 20 µs after the decision, so dv has no timing
+constraint of note.
 
 From reset to the first start the controller holds int_rst high, so vint sits at vcm and the emitters at their
 running values. The clock may run during the power-up wait.
@@ -241,9 +245,9 @@ Each cycle has two phases, and every phase edge follows a clock edge.
    * - Phase
      - What happens
    * - φ1, clk high
-     - About 10 ns after the rising edge, the feedback switch opens, the OTA closes in unity gain, and the
-       comparator strobe fires. The comparator reads the charge on C_int, and dv takes its decision in a window of
-       about 9 ns. Then the sel latches open, the new unit feeds e1, and Cdv and Cbe sample e1 and e5 for the rest
+     - After phase_gen's delay from the rising edge, the feedback switch opens, the OTA closes in unity gain,
+       and the comparator strobe fires. The comparator reads the charge on C_int, and dv takes its decision in
+       a window of about 9 ns. Then the sel latches open, the new unit feeds e1, and Cdv and Cbe sample e1 and e5 for the rest
        of the phase.
    * - φ2, clk low
      - The falling edge opens the sampling switch and closes the feedback switch. If dv is high, Cdv moves from e1

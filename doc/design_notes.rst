@@ -624,9 +624,10 @@ reported 5301 failures, all in the shuffled order, because the patch leaves barr
 The stock OpenROAD flow (``make flow``, ``flow/run_flow.py``) places and routes the controller on sky130hd with
 the slow (ss, 100 °C, 1.60 V) and the fast (ff, −40 °C, 1.95 V) Liberty, which bracket the product's 1.62 to
 1.98 V and 0 to 70 °C, and with 5 % derates on cells and nets, early and late. The clock is the product's 50 kHz.
-The tight budgets come from the macro: run and int_rst must settle 8 ns after the rising edge, because phase_gen
-waits about 9 ns for them, and sel_in must settle before the falling edge, when its latches close. dv is taken to
-arrive up to 2 µs after the rising edge. Port budgets count from the mean clock arrival at the registers, so the
+The tight budgets come from the macro. run, int_rst and sel_in must settle 3 ns after the rising edge, the
+latest drive that any testbench applies, because phase_gen's delay to φ1 is shorter at the fast corners than
+at typical and a run that falls inside φ1 corrupts the residue. dv is taken to arrive up to 2 µs after the
+rising edge. Port budgets count from the mean clock arrival at the registers, so the
 flow repairs timing once the tree is built and the SDC is read again.
 
 .. list-table::

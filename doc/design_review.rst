@@ -198,3 +198,22 @@ behavioural loop and belongs to the model.
        notes, Rotation order) and the behavioural loop (``tests/test_rotation_order.py``). Neither gates anything.
        ``tests/test_rotation_study.py`` checks the study's reader of the ratio logs and its mirror against the
        model. The logic_bench row checks the order cycle by cycle.
+
+A review of the interface documents
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - I1
+     - phase_gen's 10 ns before φ1, stated for every corner, holds at typical only. The README allowed a probe
+       on e1 and e5.
+     - moderate
+     - Drives within 3 ns of the edge, budgeted in the flow. No current from e1 or e5.
+     - flow_setup_slack

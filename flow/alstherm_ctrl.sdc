@@ -25,9 +25,8 @@ set system_inputs [get_ports {start n_rot[*] dem_mode rst_n}]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $system_inputs
 set_input_delay {*}$outside -min 0.0 $system_inputs
 
-# The macro's phase generator waits about 9 ns after the rising edge for run and int_rst, and its sel
-# latches close at the falling edge.
-set_output_delay {*}$outside -max [expr {$period - 8.0}] [get_ports {run int_rst}]
-set_output_delay {*}$outside -max [expr {$period / 2}] [get_ports {sel_in[*]}]
+# The macro is characterised only with run, int_rst and sel_in settled 3 ns after the rising edge, as
+# every testbench drives them. At the fast corners its phase generator may start phi1 soon after that.
+set_output_delay {*}$outside -max [expr {$period - 3.0}] [get_ports {run int_rst sel_in[*]}]
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [get_ports {busy done bad_length count[*]}]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

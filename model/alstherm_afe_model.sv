@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Real-number model of alstherm_afe, the bias, the rotating PNP core and the CDS modulator, cycle for
-// cycle as the transistor macro. Every phase follows a clock edge about 10 ns late as in phase_gen: at
+// cycle as the transistor macro. Every phase follows a clock edge by 10 ns, phase_gen's delay at typical: at
 // the rising edge (with run high) fb opens and the comparator decides on the charge of C_int, and at
 // the falling edge the bottom plates are sampled and the chosen capacitor transfers. The charge
 // equations carry the OTA's finite gain and the charge that each transfer leaves for the next cycle,

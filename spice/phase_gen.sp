@@ -68,18 +68,19 @@ xtp q enb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 * and the transfer gates move one bottom plate in phi2, chosen by the held dv. Every edge follows a clock
 * edge through taps n1 to n5 of one inverter chain, a few hundred picoseconds apart.
 *
-* clk rises, phi1 about 10 ns later: fb opens (n1), u closes (n2), the transfer switch opens (n3), the
+* clk rises, then phi1: fb opens (n1), u closes (n2), the transfer switch opens (n3), the
 * strobe rises (n4), then the bottom plates return to their sampling nodes and the sel and dv latches
 * open (n5). The comparator reads vint against ci, whose difference is the integrator's charge over
 * C_int, so it may fire once fb is open.
-* clk falls, phi2 about 10 ns later: u opens (the sampling edge), fb closes and the hold switch of the
+* clk falls, then phi2: u opens (the sampling edge), fb closes and the hold switch of the
 * capacitor that transfers opens (n3), the strobe falls (n4), then the transfer switch closes (n5).
 * With run low the chain rests in phi2, the sel latches are transparent and the dv latch holds.
 .subckt phase_gen vdd vss clk int_rst run sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 oa ob
 + strobe sel0 sel1 sel2 sel3 sel4 sel5 dv g_dv_e1 g_dv_e5 g_be_e5 g_be_vss g_u g_fb g_rst
 
-* phi1 while clk and run are high, both edges about 10 ns after the clock's. The controller sets run from
-* the rising edge, so after the last cycle no phi1 begins and the last transfer is kept.
+* phi1 while clk and run are high, both edges three delay stages after the clock's (about 10 ns at
+* typical, less at the fast corners). The controller sets run from the rising edge, so after the last cycle
+* no phi1 begins and the last transfer is kept.
 xck0 vdd vss clk ckb phase_gen_inv
 xckd1 vdd vss ckb ckd1 phase_gen_delay
 xckd2 vdd vss ckd1 ckd2 phase_gen_delay

@@ -37,7 +37,7 @@ alstherm_afe is the analog macro. Every pin runs from the one supply, and its di
 | sel_in[5:0] | input | CMOS, one-hot | unit source that feeds the small PNP in the next cycle; latched during φ1, transparent while run is low |
 | dv | output | CMOS | the latched comparator decision: high means the last transfer was ΔVBE (vint was above vcm) |
 | vint | output | about 0.6 to 1.0 V | integrator output, read at the end of a conversion as the residue |
-| e1, e5 | output | 0.5 to 0.75 V | emitters of the small and the large PNP, brought out for test; load them with no more than a probe |
+| e1, e5 | output | 0.5 to 0.75 V | emitters of the small and the large PNP, brought out for test; no current may be drawn from them while converting, because any current shifts VBE and so the reading |
 
 alstherm_ctrl is the synchronous controller, clocked on the rising edge of clk, with an asynchronous active-low reset.
 
