@@ -196,13 +196,13 @@ Operating conditions
      - The testbenches drive the controller's input and nothing else
    * - Load on vint, e1 and e5
      - none
-     - Verified unloaded. Any current drawn from e1 or e5 shifts VBE and so the reading.
+     - Simulated unloaded. Any current drawn from e1 or e5 shifts VBE and so the reading.
 
 phase_gen's delay from the clock edge to φ1 shrinks at the fast corners, and a run that falls after φ1 has
 begun corrupts the residue. No drive later than 3 ns after the edge was simulated, so any clock skew between
-the controller and the macro must fit inside that limit. The controller's flow budgets its outputs to the same
-3 ns. The controller reads dv at the next rising edge, about 20 µs after the decision, so dv has no timing
-constraint of note.
+the controller and the macro must fit inside that limit. The controller's flow budgets run, int_rst and sel_in
+to the same 3 ns. The controller reads dv at the next rising edge, about 20 µs after the decision, so dv has no
+timing constraint of note.
 
 From reset to the first start the controller holds int_rst high, so vint sits at vcm and the emitters at their
 running values. The clock may run during the power-up wait.

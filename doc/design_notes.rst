@@ -638,18 +638,20 @@ flow repairs timing once the tree is built and the SDC is read again.
      - Routed
    * - Worst setup slack, both corners
      - at least 0 ns
-     - 5.942 ns (run and int_rst)
+     - 0.529 ns (sel_in[0], slow corner)
    * - Worst hold slack, both corners
      - at least 0 ns
-     - 0.102 ns
+     - 0.090 ns
    * - Detailed-routing DRC and antenna violations
      - 0
      - 0
 
-The figures come from ``signoff sim signoff/alstherm_dem.toml flow`` on commit 27a0af6, which took 6.6 minutes on
-one thread. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %, detailed routing started
-from 141 violations and took 6.5 minutes of a 9.8-minute flow, with the same verdict (setup 6.001 ns, hold
-0.098 ns, no violation).
+The figures come from the flow item of the clean-clone run of ``.ci/run`` on commit 94f633c, and a hand run of
+``signoff sim signoff/alstherm_dem.toml flow`` on the same flow files gave the same figures in 4.4 minutes on one
+thread. On the slow corner sel_in[0] reaches its output pin 2.81 ns after clk reaches the controller's clock
+pin, 0.74 ns of it in the output buffer. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %,
+with the earlier 8 ns budget on run and int_rst, detailed routing started from 141 violations and took 6.5
+minutes of a 9.8-minute flow.
 
 Once ``make test`` ran its four parts under ``make -j4 -O``, the flow stopped in the clean-clone run of commit
 b3ff5f5 with "No rule to make target ... 2_1_floorplan.sdc": the flow's make inherited MAKEFLAGS, with the
@@ -1176,4 +1178,7 @@ may bring CI under 30 minutes: its 30 % less CPU in the two hand runs would shor
 about 6 minutes, an estimate that no CI run has tested, and it would double the agreement bench's worst figure
 from its own integration error. CI's duration stays on the pending list at 33 to 34 minutes. The clean-clone run
 of commit 5a8a79e, which changed documents only, took 38 minutes with every figure unchanged, on a machine that
-spent 234 user-minutes on the same work against 187 to 213 in the runs above.
+spent 234 user-minutes on the same work against 187 to 213 in the runs above. The clean-clone run of commit
+94f633c took 17 minutes (1019 s) with every figure but the flow's slack unchanged, on the same benches, so the
+difference is the machine's. Its CPU time was not recorded. The item stays on the pending list because the work
+itself, which took 33 to 38 minutes on the slower machines, has not been cut.

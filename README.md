@@ -68,10 +68,10 @@ busy is dropped, even if it is still high when the conversion ends.
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit b92fa84 (8 cores,
-2026-12-21, 34 minutes): SIGNOFF PASS for the drawn core, for the crossed corners and for the front end, with both
-planted faults of each caught. The run of commit 30eb52c, which ran the same circuits and benches one
-configuration after the other, gave the same figures. The datasheet (`doc/datasheet.rst`) gives every row at each corner from the same
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of commit 94f633c (8 cores,
+2026-12-21, 17 minutes): SIGNOFF PASS for the drawn core, for the crossed corners and for the front end, with both
+planted faults of each caught. The runs of commits b92fa84 and 30eb52c, on the same circuits and benches, gave
+the same figures for every row but the controller's slack. The datasheet (`doc/datasheet.rst`) gives every row at each corner from the same
 run. unit_array and pnp_quad are drawn and every transistor bench simulates their extracted netlist, with the
 capacitance of their wiring. Every other block is a schematic. Resolution and agreement come from the
 real-number model with its parameters from block runs at the same corner.
@@ -93,7 +93,7 @@ real-number model with its parameters from block runs at the same corner.
 | Resolution of a 4092-cycle reading from the count, model, noise estimated from .noise | at most 0.1 °C rms | 0.0709 °C (tt), 0.0867 °C (slow_cold), 0.0494 °C (fast_hot) | 60 seeds |
 | Agreement of the model's 96-cycle reading with the transistors', count and residue | ±0.3 °C | −0.043 to 0.0002 °C | every corner at 0, 25 and 70 °C |
 | Logic bench failures and unknown outputs | 0 | 0 | controller and model in Icarus, both orders and dem_mode |
-| Controller's worst setup and hold slack, routed | at least 0 ns | 5.941 ns and 0.102 ns | slow and fast Liberty, 5 % derates |
+| Controller's worst setup and hold slack, routed | at least 0 ns | 0.529 ns and 0.090 ns | slow and fast Liberty, 5 % derates, run, int_rst and sel_in within 3 ns of the rising edge |
 | Controller's routing DRC and antenna violations | 0 | 0 | the same flow run |
 | Crossed corners (project rows, `signoff/alstherm_crossed.toml`) | the same limits | every row met | ss with low res and cap at 1.62 V, ff with high res and cap at 1.98 V |
 | Drawn core | DRC and LVS clean | unit_array 6337 µm², pnp_quad 1182 µm² | `signoff/alstherm_core.toml`, both planted faults caught |
@@ -123,10 +123,11 @@ whole sign-off of both configurations:
 
 `.ci/run` installs the Python and Debian packages it needs, builds the controller for ngspice's d_cosim and the
 layout of the core, and calls `make test`, which runs pytest and the three sign-off runs side by side and prints
-each one's output when it ends. It took 33 and 34 minutes on 8 cores (commits 19497b5 and b92fa84), and 38
-minutes with the runs one after the other (commit 30eb52c), most of it in the nine whole-circuit runs of the
-agreement bench. That is more than the 30 minutes CI is allowed: the miss is listed in `signoff/pending`, with
-its attempts in the design notes (Duration of CI).
+each one's output when it ends. It took 17 minutes on 8 cores for commit 94f633c, but 33 and 34 minutes for
+commits 19497b5 and b92fa84 on machines that did the same work more slowly, and 38 minutes with the runs one
+after the other (commit 30eb52c), most of it in the nine whole-circuit runs of the agreement bench. The slower
+runs took more than the 30 minutes CI is allowed, so the miss stays listed in `signoff/pending`, with its
+attempts in the design notes (Duration of CI).
 
 ## Sign-off
 
