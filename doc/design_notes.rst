@@ -624,9 +624,10 @@ reported 5301 failures, all in the shuffled order, because the patch leaves barr
 The stock OpenROAD flow (``make flow``, ``flow/run_flow.py``) places and routes the controller on sky130hd with
 the slow (ss, 100 °C, 1.60 V) and the fast (ff, −40 °C, 1.95 V) Liberty, which bracket the product's 1.62 to
 1.98 V and 0 to 70 °C, and with 5 % derates on cells and nets, early and late. The clock is the product's 50 kHz.
-The tight budgets come from the macro: run and int_rst must settle 8 ns after the rising edge, because phase_gen
-waits about 9 ns for them, and sel_in must settle before the falling edge, when its latches close. dv is taken to
-arrive up to 2 µs after the rising edge. Port budgets count from the mean clock arrival at the registers, so the
+The tight budgets come from the macro. run, int_rst and sel_in must settle 3 ns after the rising edge, the
+latest drive that any testbench applies, because phase_gen's delay to φ1 is shorter at the fast corners than
+at typical and a run that falls inside φ1 corrupts the residue. dv is taken to arrive up to 2 µs after the
+rising edge. Port budgets count from the mean clock arrival at the registers, so the
 flow repairs timing once the tree is built and the SDC is read again.
 
 .. list-table::
@@ -637,18 +638,20 @@ flow repairs timing once the tree is built and the SDC is read again.
      - Routed
    * - Worst setup slack, both corners
      - at least 0 ns
-     - 5.942 ns (run and int_rst)
+     - 0.529 ns (sel_in[0], slow corner)
    * - Worst hold slack, both corners
      - at least 0 ns
-     - 0.102 ns
+     - 0.090 ns
    * - Detailed-routing DRC and antenna violations
      - 0
      - 0
 
-The figures come from ``signoff sim signoff/alstherm_dem.toml flow`` on commit 27a0af6, which took 6.6 minutes on
-one thread. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %, detailed routing started
-from 141 violations and took 6.5 minutes of a 9.8-minute flow, with the same verdict (setup 6.001 ns, hold
-0.098 ns, no violation).
+The figures come from the flow item of the clean-clone run of ``.ci/run`` on commit 94f633c, and a hand run of
+``signoff sim signoff/alstherm_dem.toml flow`` on the same flow files gave the same figures in 4.4 minutes on one
+thread. On the slow corner sel_in[0] reaches its output pin 2.81 ns after clk reaches the controller's clock
+pin, 0.74 ns of it in the output buffer. The core utilisation is 20 %. In a hand run of ``flow/run_flow.py`` at 30 %,
+with the earlier 8 ns budget on run and int_rst, detailed routing started from 141 violations and took 6.5
+minutes of a 9.8-minute flow.
 
 Once ``make test`` ran its four parts under ``make -j4 -O``, the flow stopped in the clean-clone run of commit
 b3ff5f5 with "No rule to make target ... 2_1_floorplan.sdc": the flow's make inherited MAKEFLAGS, with the
@@ -1175,4 +1178,7 @@ may bring CI under 30 minutes: its 30 % less CPU in the two hand runs would shor
 about 6 minutes, an estimate that no CI run has tested, and it would double the agreement bench's worst figure
 from its own integration error. CI's duration stays on the pending list at 33 to 34 minutes. The clean-clone run
 of commit 5a8a79e, which changed documents only, took 38 minutes with every figure unchanged, on a machine that
-spent 234 user-minutes on the same work against 187 to 213 in the runs above.
+spent 234 user-minutes on the same work against 187 to 213 in the runs above. The clean-clone run of commit
+94f633c took 17 minutes (1019 s) with every figure but the flow's slack unchanged, on the same benches, so the
+difference is the machine's. Its CPU time was not recorded. The item stays on the pending list because the work
+itself, which took 33 to 38 minutes on the slower machines, has not been cut.
