@@ -199,9 +199,9 @@ Operating conditions
      - Simulated unloaded. Any current drawn from e1 or e5 shifts VBE and so the reading.
 
 phase_gen's delay from the clock edge to φ1 shrinks at the fast corners, and a run that falls after φ1 has
-begun corrupts the residue. No drive later than 3 ns after the edge was simulated, so any clock skew between
-the controller and the macro must fit inside that limit. The controller's flow budgets run, int_rst and sel_in
-to the same 3 ns. The controller reads dv at the next rising edge, about 20 µs after the decision, so dv has no
+begun corrupts the residue. The limit in the table is the latest drive that was simulated, so any clock skew
+between the controller and the macro must fit inside it, and the controller's flow budgets the three outputs to
+it. The controller reads dv at the next rising edge, about 20 µs after the decision, so dv has no
 timing constraint of note.
 
 From reset to the first start the controller holds int_rst high, so vint sits at vcm and the emitters at their
@@ -247,8 +247,8 @@ Each cycle has two phases, and every phase edge follows a clock edge.
    * - φ1, clk high
      - After phase_gen's delay from the rising edge, the feedback switch opens, the OTA closes in unity gain,
        and the comparator strobe fires. The comparator reads the charge on C_int, and dv takes its decision in
-       a window of about 9 ns. Then the sel latches open, the new unit feeds e1, and Cdv and Cbe sample e1 and e5 for the rest
-       of the phase.
+       a window of about 9 ns. Then the sel latches open, the new unit feeds e1, and Cdv and Cbe sample e1 and
+       e5 for the rest of the phase.
    * - φ2, clk low
      - The falling edge opens the sampling switch and closes the feedback switch. If dv is high, Cdv moves from e1
        to e5 and vint falls by 16·Cu·ΔVBE/C_int (a ΔVBE cycle). If dv is low, Cbe moves from e5 to vss and vint

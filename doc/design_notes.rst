@@ -15,8 +15,9 @@ the selected bottom plate moves. u and fb both open with sn at vcm plus the offs
 depend on vint (design review C4), and fb is a little wider than u (0.45 against 0.42 µm), which takes out most
 of the charge that the two leave behind.
 
-Every phase edge follows a clock edge, through three 3 ns delay stages (so that run from the controller is
-settled) and a chain of five taps a few hundred picoseconds apart:
+Every phase edge follows a clock edge, through three delay stages of about 3 ns each at typical, shorter at the
+fast corners (so that run from the controller is settled), and a chain of five taps a few hundred picoseconds
+apart:
 
 .. list-table::
    :header-rows: 1
