@@ -1181,5 +1181,6 @@ from its own integration error. CI's duration stays on the pending list at 33 to
 of commit 5a8a79e, which changed documents only, took 38 minutes with every figure unchanged, on a machine that
 spent 234 user-minutes on the same work against 187 to 213 in the runs above. The clean-clone run of commit
 94f633c took 17 minutes (1019 s) with every figure but the flow's slack unchanged, on the same benches, so the
-difference is the machine's. Its CPU time was not recorded. The item stays on the pending list because the work
+difference is the machine's. Its CPU time was not recorded. The clean-clone run of 1190d07, which changed
+documents only, took 17.8 minutes for 113 user-minutes (6775 s) with every figure the same. The item stays on the pending list because the work
 itself, which took 33 to 38 minutes on the slower machines, has not been cut.
